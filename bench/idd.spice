@@ -1,0 +1,34 @@
+* twiller supply current, calibrated code, idle
+* ---------------------------------------------------------------------------
+* idd.spice
+* Supply current after power-up at code 64 with the loop closed
+* ---------------------------------------------------------------------------
+
+.include ../netlist/twiller_analog.spice
+.include code64.spice
+
+vsupply vdd 0 {vdd}
+vref    ref_source 0 0.9
+rref    ref_source ref 1k
+rinp    ref_source inp 1k
+ven     en_source 0 pwl(0 0 2u 0 2.002u {vdd})
+ren     en_source en 1k
+
+xdut vdd 0 ref inp out out en trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ loop_open fire comp twiller_analog
+cload out 0 100p
+
+.option klu method=gear
+
+* A transient, because a failed operating point would silently start one
+* with the latch metastable.
+.control
+set num_threads=1
+tran 10n 40u 0 20n
+meas tran supply avg i(vsupply) from=35u to=40u
+meas tran out_final avg v(out) from=35u to=40u
+let idd_ua = -supply*1e6
+print idd_ua
+.endc
+
+.end

@@ -1,0 +1,33 @@
+* twiller supply rejection in unity gain with 100 pF
+* ---------------------------------------------------------------------------
+* psrr.spice
+* Rejection of vdd ripple at 1 kHz and 100 kHz
+* ---------------------------------------------------------------------------
+
+.include ../netlist/twiller_analog.spice
+.include code64.spice
+
+vsupply vdd 0 dc {vdd} ac 1
+vref    ref_source 0 0.9
+rref    ref_source ref 1k
+rinp    ref_source inp 1k
+ven     en_source 0 {vdd}
+ren     en_source en 1k
+
+xdut vdd 0 ref inp out out en trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ loop_open fire comp twiller_analog
+cload out 0 100p
+
+.nodeset v(out)=0.9
+.option klu
+
+.control
+set num_threads=1
+op
+ac dec 20 100 1meg
+let rejection = -db(v(out))
+meas ac psrr_1k_db find rejection at=1k
+meas ac psrr_100k_db find rejection at=100k
+.endc
+
+.end

@@ -1,0 +1,49 @@
+* ---------------------------------------------------------------------------
+* whole_circuit.spice
+* twiller powering up and trimming itself, shared by three benches
+* ---------------------------------------------------------------------------
+
+.include ../netlist/twiller.spice
+.include ../netlist/twiller_analog.spice
+
+* ---- supply and sources, 1 kOhm and 2 ns edges ----------------------------
+vsupply vdd 0 {vdd}
+vref    ref_source 0 0.9
+rref    ref_source ref 1k
+vinp    inp_source 0 {0.9 + injected}
+rinp    inp_source inp 1k
+ven     en_source 0 pwl(0 0 2u 0 2.002u {vdd})
+ren     en_source en 1k
+vclk    clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+rclk    clk_source clk 1k
+
+* ---- buffer with sense tied to out at the load ----------------------------
+xtwiller vdd 0 ref inp out out en clk done twiller
+cload    out 0 100p
+
+.option klu method=gear
+
+* en rises at 2 us, so the offset is read 150 us later. The step is capped
+* at 10 ns and only measured nodes are saved, which keeps the run short.
+.control
+set num_threads=1
+save v(out) v(ref) v(done) v(vdd) v(xtwiller.trim6) v(xtwiller.trim5) v(xtwiller.trim4)
++ v(xtwiller.trim3) v(xtwiller.trim2) v(xtwiller.trim1) v(xtwiller.trim0)
+tran 10n 152u 0 10n
+meas tran out_final avg v(out) from=151u to=152u
+meas tran ref_final avg v(ref) from=151u to=152u
+meas tran supply find v(vdd) at=151.5u
+meas tran bit6 find v(xtwiller.trim6) at=151.5u
+meas tran bit5 find v(xtwiller.trim5) at=151.5u
+meas tran bit4 find v(xtwiller.trim4) at=151.5u
+meas tran bit3 find v(xtwiller.trim3) at=151.5u
+meas tran bit2 find v(xtwiller.trim2) at=151.5u
+meas tran bit1 find v(xtwiller.trim1) at=151.5u
+meas tran bit0 find v(xtwiller.trim0) at=151.5u
+meas tran done_level find v(done) at=151.5u
+let half = supply/2
+let error_mv = (out_final - ref_final)*1000
+let code = 64*(bit6 gt half) + 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+let done = done_level gt half
+print error_mv code done
+.endc

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# xschemrc  kit settings plus the project's cells
+# ----------------------------------------------------------------------
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
