@@ -1,0 +1,105 @@
+==================================
+twiller design review of the plan
+==================================
+
+The plan was reviewed twice before and during the first transistor build. Each finding below gives the failing case, its severity, the fix now in the design or the reason for none, and the bench or run that covers it. Figures are from the schematic at the corners named, in the whole sign-off run of signoff/twiller.toml unless another run is named.
+
+1 Findings
+==========
+
+The first review found the cases DR-1 to DR-12. The second review found R2-1 to R2-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 12 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - DR-1
+     - The two common-gate buffers share vc, so V2 reaches V1 through it and forms a positive loop around stage 2 that inverts the DC gain.
+     - breaks dc_gain
+     - Both buffers have cascodes (MGC1, MGC2). The loop gain at 10 Hz has a phase of -76 to -90 degrees, which shows a negative DC loop.
+     - loop bench, gain_db and phase_10hz_deg at every corner
+   * - DR-2
+     - Only the share k of the Cc current reaches V1, so the unity-gain frequency is gm1/(k Cc).
+     - risk to phase_margin
+     - Sizing used the node equations with k = 5/13 from the buffer fingers. The loop measures 1.87 to 3.11 MHz and 66 to 74 degrees.
+     - loop bench at every corner
+   * - DR-3
+     - The buffer bias current drawn from the first stage must be supplied, or it appears as offset.
+     - breaks the main function
+     - The folding sources carry it, and the diode side has a finger replica of the buffer and its sink. The untrimmed sigma is 4.2 mV and the final codes stay between 7 and 113.
+     - offset bench, 30 samples; system and calibration benches print the code
+   * - DR-4
+     - Without input feed-forward the second zero of the DACFC transfer function is missing.
+     - breaks the compensation
+     - A feed-forward nfet_01v8_lvt pair drives V2 through a PMOS mirror.
+     - loop bench
+   * - DR-5
+     - A start-up bench that only ramps vdd can pass with a dead start-up branch.
+     - breaks the startup row
+     - The bench raises en on a steady supply, ramps vdd over 1 ms with en high and toggles en. A case that never starts counts as 1 ms.
+     - startup bench at every corner
+   * - DR-6
+     - A PMOS mirror diode and PMOS second stage on V1 leave no headroom for the pair at ss_cold.
+     - breaks settling at ss_cold
+     - The first stage is folded and the second stage is an NMOS on V1, so the pair drains sit at the fold nodes. The step runs between 0.7 V and 0.9 V (see R2-4).
+     - step bench at every corner
+   * - DR-7
+     - A trim unit sized at tt loses range at ss_cold.
+     - breaks the calibration rows at ss_cold
+     - The unit current is 7 nA at tt, for a range of about 28 mV at tt and 32 mV at ss_cold in block runs with a 10 uA bias current. The final code is printed.
+     - cal_pos and cal_neg at every corner and over 5 samples
+   * - DR-8
+     - The output devices put about 0.3 pF on V2, which eq. 17 sizing left out.
+     - breaks phase_margin at ff_hot
+     - gm2, the buffer split and a 0.5 pF MIM capacitor at V2 were set from the closed-loop response, not from eq. 17 alone.
+     - loop bench and its ring test at ff_hot
+   * - DR-9
+     - The gain budget left out the buffer loads and the loss at ff_hot.
+     - breaks dc_gain
+     - Cascoded fold, mirror, stage-2 output and V2 sink. The gain is 106 to 112 dB.
+     - loop bench gain_db at every corner
+   * - DR-10
+     - The planned gm1 misses the 60 nV/rtHz noise stretch row.
+     - misses a stretch row
+     - Not fixed. The estimate is 154 to 183 nV/rtHz, dominated by the folding sources and the buffer sink. It stays listed.
+     - noise bench, stretch row
+   * - DR-11
+     - Whole-circuit runs with fine steps overrun the CI budget.
+     - risk to CI time
+     - The step is capped at 10 ns and only measured nodes are saved. One whole-circuit run takes 44 s, and the whole sign-off run 4 min 52 s on 8 cores.
+     - CI wall time
+   * - DR-12
+     - At 1 nF the complex pair splits.
+     - risk to later work
+     - Not built. The 1 nF mode is later work.
+     - none yet
+   * - R2-1
+     - The floating class-AB bias stacks two PMOS drops and does not fit in 1.62 V.
+     - breaks the output stage at ss_cold
+     - The NMOS output gate is driven from V2 directly, and the PMOS gate is coupled from V2 by a 4.6 pF MIM capacitor and held at a replica diode's level through 200 kOhm of res_high_po. Each branch has one gate-source drop.
+     - loop, step and idd benches at every corner
+   * - R2-2
+     - The inner loop through Cc and the buffers can have right-half-plane poles that an AC phase margin does not show.
+     - breaks stability
+     - Found on transistors: 78 degrees of AC margin with a 0.76 V oscillation near 15 MHz. A MIM capacitor at V2 damps it. The loop bench steps a closed-loop copy, and the project's row closed_loop_ring holds its ring. The extracted step waits for the layout.
+     - loop bench ring_mv at every corner
+   * - R2-3
+     - With en tied high during power-up the search runs before the analog part works.
+     - leaves an arbitrary code
+     - Not fixed. The ports table requires en to stay low until vdd is in range and clk runs. A power-on reset is listed as open.
+     - none yet
+   * - R2-4
+     - At 1.0 V and ss_cold the feedback switch is nearly off.
+     - risk to settling
+     - The step runs from 0.7 V to 0.9 V, and the switch has a 6/0.15 nfet_01v8_lvt and a 2/0.15 pfet_01v8. Block runs give a pole of 26 MHz at 1.0 V and ss_cold with 50 fF.
+     - step bench at every corner
+   * - R2-5
+     - The rows required after extraction are measured on the schematic.
+     - rows met on the wrong netlist
+     - Not built. The layout of ota and its configuration of kind analog come with the layout, and the item is listed as open.
+     - none yet

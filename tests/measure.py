@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------
+# measure.py  runs a bench's own measures on a known case
+# ----------------------------------------------------------------------
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def control_block(bench):
+    """The .control block of a bench deck, or of the file that it includes."""
+    text = (ROOT / "bench" / bench).read_text()
+    found = re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)
+    if not found:
+        raise ValueError(f"{bench} has no .control block")
+    return found[0]
+
+
+def run(deck_text, folder):
+    """Runs ngspice on the text and returns every 'name = number' it printed."""
+    deck = Path(folder) / "case.spice"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=folder)
+    values = {}
+    for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout):
+        values[name] = float(number)
+    return values, done.stdout + done.stderr
+
+
+def case(name, **parameters):
+    text = (CASES / name).read_text()
+    for key, value in parameters.items():
+        text, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", text, count=1)
+        if count != 1:
+            raise KeyError(f"{name} has no parameter {key}")
+    return text

@@ -1,0 +1,73 @@
+# twiller design notes
+
+Each entry is a design failure met while building the first whole circuit, with its cause and the fix now in the sources. Figures come from schematic simulations at tt unless a corner is named.
+
+## 1 OTA
+
+### 1.1 First stage without headroom at ss_cold
+
+The planned first stage put a PMOS mirror diode on V1 and a PMOS common-source second stage on it. pfet_01v8 needs a source-gate drop of 1.03 V at 10 nA per square and 1.14 V at 100 nA per square at ss, 1.62 V and -40 C, so V1 sat near 0.5 V and the nfet_01v8_lvt pair drain was in triode at 0.9 V input. The first stage is now folded. The pair drains sit at the fold nodes near vdd - 0.4 V, V1 is the drain of a wide-swing NMOS mirror, and the second stage is an NMOS common-source device whose current is turned by a PMOS mirror, which keeps V1 to V2 non-inverting.
+
+### 1.2 Collapsed operating point
+
+The operating point found a state with both fold nodes near 0.2 V and out at vdd. The vc sink current divides between the two common-gate buffers by their size, and once one buffer's drain collapsed the other took the whole 26 uA, more than its node could supply. Both buffers now have cascodes so that their drains sit at equal voltages, the stage-2 fold node gets 4 uA more than its buffer sinks, and the first-stage branch carries 3.5 uA of margin. The AC benches also give a node set for out.
+
+### 1.3 Systematic offset from unequal widths
+
+The buffer replica sink was a 4 um device and the vc sink a 10.4 um one. Narrow-width effects gave 2.38 and 2.58 uA per um, and the 0.8 uA difference showed as 30 mV of offset. Both sinks are now equal fingers of one unit (5 and 13 fingers of 2/6 um), and the replica is a finger copy of the buffer. The systematic offset fell to 0.4 mV.
+
+### 1.4 Phase margin of 78 degrees with an unstable closed loop
+
+With Co1 reduced to 2.6 pF the loop bench printed 78 degrees at 2.7 MHz, but a 10 mV step in unity gain oscillated at about 15 MHz with 0.76 V peak to peak. The loop gain rose above 0 dB again near 15 MHz, where the inner loop through Cc, the second buffer and the output stage crosses. A 0.5 pF MIM capacitor at V2 damps that loop. The loop bench now also steps a closed-loop copy and prints the ring 3 us later, which the row closed_loop_ring holds.
+
+### 1.5 Larger buffer devices for matching
+
+Making the buffers and their replica 4 um long cut the untrimmed offset sigma from 4.2 mV to 3.2 mV, but the extra capacitance at vc brought the 15 MHz ring back (136 mV at tt). The buffers are 1 um long again. The first-stage PMOS sources were lengthened to 6 um at equal W/L, which cut the sigma from 6.7 mV to 4.2 mV with no change in the loop.
+
+### 1.6 Trim DAC moving with the supply
+
+At code 0 the rejection of supply ripple was 44 dB at 1 kHz and flat to 100 kHz. The DAC's unit drains followed vdd through the switch gates, and 127 units on one side turned that into offset. A cascode under each bit's switch pair holds the unit drains, and the rejection at code 0 rose to 62 dB.
+
+### 1.7 Second zero-current state from a cascode
+
+A cascode added to the NMOS that sets the PMOS reference took its gate from a voltage made by that same reference. At ss_cold the operating point settled with both at zero. The cascode was removed.
+
+### 1.8 Reference fingers without a model
+
+The DAC reference was first one device with 16 fingers of 0.42 um. The kit's model bin for that finger width has a negative Pclm and ngspice stopped. The reference is now 16 repeated unit devices, which also matches the units.
+
+## 2 Benches
+
+### 2.1 Loop gain lost in the solver
+
+With the 1 GH and 1 F loop break, the default sparse solver returned a loop gain that jumped by tens of dB between points. The loop, rejection, step and whole-circuit benches use KLU. The noise bench keeps the default solver, since KLU breaks .noise.
+
+### 2.2 Start-up ringing in the meter
+
+Trapezoidal integration left a false 30% tail on the bias current for over 100 us. The transient benches use Gear integration.
+
+## 3 Bias
+
+### 3.1 Start-up lock at ss_cold
+
+The first start-up injector ran from pbias to nbias and clamped the two together, so the core locked at 0.8 uA at ss_cold. The injector now pulls pbias to vss and the pull-up is gated by nbias behind an enable switch.
+
+### 3.2 Off current at ff_hot
+
+Minimum-length PMOS in the enable inverters leaked 198 nA at 105 C with en low. They are 0.5 um long, which leaves 0.5 nA.
+
+## 4 Calibration switch and latch
+
+### 4.1 Latch kickback turned into offset
+
+A fast first latch kicked 30 mV onto inm, which comes from 1 kOhm while inp sits on 100 pF, giving -22 mV of offset. A starved 0.42/4 tail and 2 um clock inverters slow the decision and bring the offset to -0.5 mV.
+
+### 4.2 Hysteresis from the set-reset latch
+
+Driving the NAND latch from the StrongARM nodes loaded them differently in each stored state, which gave 0.5 mV of hysteresis. An inverter pair on each side brings it under 0.02 mV.
+
+## 5 Trim search
+
+### 5.1 Double clocking through the bridge
+
+The adc_bridge reports x between its thresholds, and Icarus counts both 0 to x and x to 1 as rising edges, so the search ran twice as fast and ended at code 0. The d_cosim wrapper holds each input at its last known level while it is x.
