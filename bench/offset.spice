@@ -11,13 +11,16 @@ vsupply vdd 0 {vdd}
 vref    ref_source 0 0.9
 rref    ref_source ref 1k
 rinp    ref_source inp 1k
-ven     en_source 0 pwl(0 0 2u 0 2.002u {vdd})
+ven     en_source 0 {vdd}
 ren     en_source en 1k
 
 xdut vdd 0 ref inp out out en trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + loop_open fire comp twiller_analog
 cload out 0 100p
 
+* The operating point is taken with the bias on, since with en low the
+* OTA nodes float and ngspice falls back to a transient.
+.nodeset v(out)=0.9 v(comp)=0
 .option klu method=gear
 
 .control

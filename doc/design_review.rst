@@ -46,7 +46,7 @@ The first review found the cases DR-1 to DR-12. The second review found R2-1 to 
    * - DR-6
      - A PMOS mirror diode and PMOS second stage on V1 leave no headroom for the pair at ss_cold.
      - breaks settling at ss_cold
-     - The first stage is folded and the second stage is an NMOS on V1, so the pair drains sit at the fold nodes. The step runs between 0.7 V and 0.9 V (see R2-4).
+     - The first stage is folded and the second stage is an NMOS on V1, so the pair drains sit at the fold nodes. The step runs between 0.7 V and 0.9 V (see R2-4). A copy of the step bench taken from 0.8 V to 1.0 V at ss_cold settled in 0.68 us and left the pair 0.82 V of drain margin at 1.0 V (Vds 0.85 V against a Vdsat of 0.04 V) and the tail 0.33 V.
      - step bench at every corner
    * - DR-7
      - A trim unit sized at tt loses range at ss_cold.
@@ -71,7 +71,7 @@ The first review found the cases DR-1 to DR-12. The second review found R2-1 to 
    * - DR-11
      - Whole-circuit runs with fine steps overrun the CI budget.
      - risk to CI time
-     - The step is capped at 10 ns and only measured nodes are saved. One whole-circuit run takes 44 s, and the whole sign-off run 4 min 52 s on 8 cores.
+     - The step is capped at 10 ns and only measured nodes are saved. One whole-circuit run at tt (make sim) took 37 s, and the whole sign-off run of 24 December 2026 took about 4 min on 8 cores.
      - CI wall time
    * - DR-12
      - At 1 nF the complex pair splits.

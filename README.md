@@ -17,7 +17,7 @@ twiller is a self-calibrating 0.9 V reference buffer for SKY130 mixed-signal chi
 
 ## 1 Results
 
-The table below gives every binding figure of the specification on the schematic, with estimated wire loads and junction areas, at the three corners. The figures come from one run of `signoff run signoff/twiller.toml` on this tree, which ends SIGNOFF FAIL while the ring row below lacked its unit setting and SIGNOFF OPEN with it. Nothing here is from an extracted layout, since the OTA is not drawn yet.
+The table below gives every binding figure of the specification on the schematic, with estimated wire loads and junction areas, at the three corners. The figures come from the run of `signoff run signoff/twiller.toml` of 24 December 2026 on this tree, which ended SIGNOFF OPEN. Nothing here is from an extracted layout, since the OTA is not drawn yet.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The table below gives every binding figure of the specification on the schematic
 | supply current (uA) | at most 300 | 198.6 | | |
 | bias start-up after enable (us) | at most 10 | 0.43 | 0.67 | 0.28 |
 
-Over 5 fixed-seed mismatch samples at tt the calibrated offset is 0.02 to 0.17 mV with +15 mV injected and 0.08 to 0.20 mV with -15 mV. The untrimmed offset has a sigma of 4.2 mV over 30 samples. The stretch rows give 44 to 59 dB of rejection at 100 kHz, and 154 to 183 nV/rtHz of input noise at 100 kHz, which misses the stretch limit of 60 nV/rtHz. The noise figure is an estimate from .noise.
+Over 5 fixed-seed mismatch samples at tt the calibrated offset is 0.02 to 0.17 mV with +15 mV injected and 0.08 to 0.20 mV with -15 mV. The untrimmed offset has a sigma of 4.2 mV over 30 samples, in the same run and again after the offset bench took its operating point with en high. The stretch rows give 44 to 59 dB of rejection at 100 kHz, and 154 to 183 nV/rtHz of input noise at 100 kHz, which misses the stretch limit of 60 nV/rtHz. The noise figure is an estimate from .noise.
 
 Every row at every corner is printed by the same run, and `signoff/pending` lists what is not built or not met yet: the Python model, the logic bench and flow, the layout with its extracted rows, the planted faults and the open design cases.
 

@@ -36,6 +36,10 @@ A cascode added to the NMOS that sets the PMOS reference took its gate from a vo
 
 The DAC reference was first one device with 16 fingers of 0.42 um. The kit's model bin for that finger width has a negative Pclm and ngspice stopped. The reference is now 16 repeated unit devices, which also matches the units.
 
+### 1.9 Second state of the OTA alone at ss_cold (open)
+
+At ss_cold a block run of the OTA with an ideal 7 uA bias ramp and inn tied to out settled with out at vdd and both fold nodes near 0.33 V. The benches that hold the bias cell start correctly at every corner, and a copy of the step bench stepping 0.8 V to 1.0 V at ss_cold settled in 0.68 us. Two changes were tried and both were taken back. Raising the stage-2 fold source and the V2 sink by 4 uA together starved M2 at ff_hot, so the stage-2 mirror cascode went into triode (psrr_1k 33.9 dB, cal_neg -12.6 mV). Widening the folding sources from 84 um to 110 um at 6 um length made the loop bench's operating point fail to converge at ss_cold, and at ff_hot psrr_1k fell from 61.0 dB to 33.3 dB and the whole-circuit search ended at code 15 instead of 59. The cause is not yet found, and the case is on the pending list.
+
 ## 2 Benches
 
 ### 2.1 Loop gain lost in the solver
@@ -45,6 +49,10 @@ With the 1 GH and 1 F loop break, the default sparse solver returned a loop gain
 ### 2.2 Start-up ringing in the meter
 
 Trapezoidal integration left a false 30% tail on the bias current for over 100 us. The transient benches use Gear integration.
+
+### 2.3 Offset operating point by transient fallback
+
+The offset bench raised en at 2 us, so its operating point was taken with the bias off and the OTA nodes floating. For one of 30 mismatch samples at tt, gmin and source stepping both failed and ngspice fell back to a transient. The bench now holds en high from the start with a node set for out, and both samples of a 2-sample run converged directly with the same offsets.
 
 ## 3 Bias
 
