@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def control_block(bench):
-    """The .control block of a bench deck, or of the file that it includes."""
+    """The .control block of a bench deck."""
     text = (ROOT / "bench" / bench).read_text()
     found = re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)
     if not found:

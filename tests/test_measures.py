@@ -51,17 +51,21 @@ def test_startup_that_never_starts_fails_the_row(tmp_path):
 
 
 # ---- whole circuit: code, done and error ------------------------------
+def whole_circuit(folder, **parameters):
+    text = ("* trim code case\n" + case("trim_code.spice", **parameters)
+            + control_block("whole_circuit.spice") + ".end\n")
+    return run(text, folder)
+
+
 def test_whole_circuit_reads_code_and_error(tmp_path):
-    text = "* trim code case\n" + case("trim_code.spice") + control_block("whole_circuit.spice") + ".end\n"
-    values, log = run(text, tmp_path)
+    values, log = whole_circuit(tmp_path)
     assert values["code"] == 83, log
     assert values["done"] == 1, log
     assert values["error_mv"] == pytest.approx(0.4, abs=1e-3), log
 
 
 def test_whole_circuit_reads_a_negative_error(tmp_path):
-    text = "* trim code case\n" + case("trim_code.spice", offset="-0.7m") + control_block("whole_circuit.spice") + ".end\n"
-    values, log = run(text, tmp_path)
+    values, log = whole_circuit(tmp_path, offset="-0.7m")
     assert values["error_mv"] == pytest.approx(-0.7, abs=1e-3), log
 
 
