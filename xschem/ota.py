@@ -18,14 +18,14 @@ rows = [
     ("n", "MB2", 2, 2, "pbias", "ibias", "vss", "5 uA into the PMOS reference"),
     ("p", "MB3", 8, 2, "pbias", "pbias", "vdd", "PMOS reference, 0.6 uA per um"),
     ("n", "MB4", 1, 2, "pcascode", "ibias", "vss", "2.5 uA for the PMOS cascode gate"),
-    ("p", "MB5", 0.5, 4, "pcascode", "pcascode", "vdd", "weak diode sets pcascode near vdd - 1.6 V"),
+    ("p", "MB5", 1.6, 4, "pcascode", "pcascode", "vdd", "sets pcascode 0.25 V above vss at ss_cold, so MB4 stays out of triode"),
     ("p", "MB6", 2, 2, "ncascode", "pbias", "vdd", "1.25 uA for the NMOS cascode gate"),
-    ("n", "MB7", 0.5, 4, "ncascode", "ncascode", "vss", "weak diode gives about 0.9 V"),
+    ("n", "MB7", 0.5, 8, "ncascode", "ncascode", "vss", "weak diode, about 1.0 V, clears MNL and MS2"),
     ("p", "MB8", 2, 2, "buffer_cascode", "pbias", "vdd", "feeds the buffer cascode stack"),
-    ("n", "MB9", 1, 2, "buffer_cascode", "buffer_cascode", "buffer_stack", "two diodes set about 1.6 V"),
-    ("n", "MB10", 1, 2, "buffer_stack", "buffer_stack", "vss", "lower diode of the stack"),
+    ("n", "MB9", 8, 2, "buffer_cascode", "buffer_cascode", "buffer_stack", "wide diodes keep the stack under vdd - 0.2 V at ss_cold"),
+    ("n", "MB10", 8, 2, "buffer_stack", "buffer_stack", "vss", "lower diode of the stack"),
     ("p", "MB11", 2, 2, "buffer_gate", "pbias", "vdd", "feeds the buffer gate diode"),
-    ("n", "MB12", 0.5, 4, "buffer_gate", "buffer_gate", "vss", "puts vc near 0.26 V"),
+    ("n", "MB12", 0.5, 5, "buffer_gate", "buffer_gate", "vss", "keeps vc clear of the MGS saturation edge"),
 ]
 for index, (kind, name, w, l, d, g, s, note) in enumerate(rows):
     sheet.mos(kind, name, 40, -250 + 130 * index, w, l, d, g, s, "vdd" if kind == "p" else "vss", note)
@@ -36,17 +36,17 @@ first = [
     ("n", "MT", 1.2, 2, "tail", "ibias", "vss", "vss", "2.5 uA tail", 1),
     ("nl", "M1A", 20, 1, "fold_right", "inp", "tail", "vss", "weak inversion, gm1 32 uS; large area for matching", 1),
     ("nl", "M1B", 20, 1, "fold_left", "inn", "tail", "vss", "matches M1A", 1),
-    ("p", "MTL", 84, 6, "fold_left", "pbias", "vdd", "vdd", "15 uA: pair, branch and buffer current", 1),
-    ("p", "MTR", 84, 6, "fold_right", "pbias", "vdd", "vdd", "matches MTL", 1),
-    ("p", "MCL", 8, 1, "mirror_gate", "pcascode", "fold_left", "vdd", "folding cascode", 1),
-    ("p", "MCR", 8, 1, "v1", "pcascode", "fold_right", "vdd", "folding cascode, also passes the Cc current to V1", 1),
+    ("p", "MTL", 130, 6, "fold_left", "pbias", "vdd", "vdd", "27 uA: pair, replica and 4 uA of branch at tt, 2 uA at ss_cold", 1),
+    ("p", "MTR", 130, 6, "fold_right", "pbias", "vdd", "vdd", "matches MTL", 1),
+    ("p", "MCL", 16, 1, "mirror_gate", "pcascode", "fold_left", "vdd", "wide for a low Vsg, so MTL keeps its headroom", 1),
+    ("p", "MCR", 16, 1, "v1", "pcascode", "fold_right", "vdd", "matches MCL, also passes the Cc current to V1", 1),
     ("n", "MNCL", 2, 1, "mirror_gate", "ncascode", "mirror_left", "vss", "wide-swing mirror cascode", 1),
-    ("n", "MNL", 2, 4, "mirror_left", "mirror_gate", "vss", "vss", "mirror, L=4 for gain and matching", 1),
+    ("n", "MNL", 4, 2, "mirror_left", "mirror_gate", "vss", "vss", "mirror, W/L=2 for a low Vdsat at ff_hot", 1),
     ("n", "MNCR", 2, 1, "v1", "ncascode", "mirror_right", "vss", "matches MNCL", 1),
-    ("n", "MNR", 2, 4, "mirror_right", "mirror_gate", "vss", "vss", "matches MNL", 1),
+    ("n", "MNR", 4, 2, "mirror_right", "mirror_gate", "vss", "vss", "matches MNL", 1),
     ("n", "MRP", 40, 1, "replica", "buffer_gate", "replica_source", "vss", "replica of MG1 so buffer current cancels", 5),
     ("n", "MRPC", 20, 0.5, "fold_left", "buffer_cascode", "replica", "vss", "replica of MGC1", 1),
-    ("n", "MRPS", 10, 6, "replica_source", "ibias", "vss", "vss", "5 fingers of the vc sink unit", 5),
+    ("n", "MRPS", 15, 6, "replica_source", "ibias", "vss", "vss", "5 fingers of the vc sink unit", 5),
 ]
 for index, (kind, name, w, l, d, g, s, b, note, nf) in enumerate(first):
     sheet.mos(kind, name, 1140, -250 + 130 * index, w, l, d, g, s, b, note, nf)
@@ -54,33 +54,33 @@ for index, (kind, name, w, l, d, g, s, b, note, nf) in enumerate(first):
 # ---- compensation buffers ----------------------------------------------
 sheet.title("common-gate buffers and compensation", 2200, -400)
 buffers = [
-    ("n", "MG1", 40, 1, "buffer1", "buffer_gate", "vc", "vss", "gmc1 215 uS into V1 through MCR", 5),
+    ("n", "MG1", 40, 1, "buffer1", "buffer_gate", "vc", "vss", "gmc1 into V1 through MCR, share k = 5/13", 5),
     ("n", "MGC1", 20, 0.5, "fold_right", "buffer_cascode", "buffer1", "vss", "cascode keeps V2 off vc", 1),
-    ("n", "MG2", 64, 1, "buffer2", "buffer_gate", "vc", "vss", "gmc2 345 uS into V2 through MP2C", 8),
+    ("n", "MG2", 64, 1, "buffer2", "buffer_gate", "vc", "vss", "gmc2 into V2 through MP2C", 8),
     ("n", "MGC2", 32, 0.5, "stage2_fold", "buffer_cascode", "buffer2", "vss", "cascode keeps V2 off vc", 1),
-    ("n", "MGS", 26, 6, "vc", "ibias", "vss", "vss", "26 uA shared by both buffers, 13 equal fingers", 13),
+    ("n", "MGS", 39, 6, "vc", "ibias", "vss", "vss", "39 uA in 13 equal fingers; gmc/Cc sets the inner-loop pole", 13),
 ]
 for index, (kind, name, w, l, d, g, s, b, note, nf) in enumerate(buffers):
     sheet.mos(kind, name, 2240, -250 + 130 * index, w, l, d, g, s, b, note, nf)
-sheet.mim("CC", 2240, 500, 48, 48, "out", "vc", "Cc, 4.8 pF sets the unity-gain frequency with the share k")
+sheet.mim("CC", 2240, 500, 48, 48, "vc", "out", "Cc, 4.8 pF sets the unity-gain frequency; bottom plate on out")
 sheet.mim("CO1", 2240, 650, 35, 35, "v1", "vss", "Co1, 2.6 pF; smaller values lift the phase margin")
-sheet.mim("CO2", 2240, 800, 16, 16, "v2", "vss", "damps the inner loop around the output stage")
+sheet.mim("CO2", 2240, 800, 19, 19, "v2", "damp", "with RD damps the inner loop through Cc, MG2 and the output stage")
+sheet.res("RD", 2240, 950, 0.35, 64.5, "damp", "vss", "vss",
+          "60 kOhm; a plain capacitor here left 5 dB of gain margin at the complex pair")
 
 # ---- second stage and feed-forward -------------------------------------
 sheet.title("second stage and feed-forward", 3300, -400)
 second = [
     ("n", "M2", 6, 2, "stage2_gate", "v1", "vss", "vss", "gm2 105 uS at 8 uA"),
-    ("p", "MP2D", 10, 2, "stage2_gate", "stage2_gate", "vdd", "vdd", "turns the stage non-inverting"),
-    ("p", "MP2O", 10, 2, "stage2_fold", "stage2_gate", "vdd", "vdd", "1:1 copy of M2"),
-    ("p", "MP2I", 32, 2, "stage2_fold", "pbias", "vdd", "vdd", "20 uA, 4 uA above what MG2 sinks"),
-    ("p", "MP2C", 16, 1, "v2", "pcascode", "stage2_fold", "vdd", "output cascode and buffer path to V2"),
-    ("n", "MS2C", 4, 1, "v2", "ncascode", "sink2", "vss", "cascode for gain at V2"),
+    ("p", "MP2D", 30, 2, "stage2_gate", "stage2_gate", "vdd", "vdd", "turns the stage non-inverting; wide for MP2O headroom"),
+    ("p", "MP2O", 30, 2, "stage2_fold", "stage2_gate", "vdd", "vdd", "1:1 copy of M2"),
+    ("p", "MP2I", 48, 2, "stage2_fold", "pbias", "vdd", "vdd", "30 uA for MG2 and MFP, M2 keeps 8 uA at tt"),
+    ("p", "MP2C", 48, 1, "v2", "pcascode", "stage2_fold", "vdd", "output cascode and buffer path to V2, low Vsg"),
+    ("n", "MS2C", 8, 1, "v2", "ncascode", "sink2", "vss", "cascode for gain at V2, wide for MS2 headroom"),
     ("n", "MS2", 4.6, 2, "sink2", "ibias", "vss", "vss", "11.5 uA sink at V2"),
-    ("n", "MFT", 2.4, 2, "ff_tail", "ibias", "vss", "vss", "5 uA feed-forward tail"),
-    ("nl", "MFP", 20, 1, "vdd", "inp", "ff_tail", "vss", "gmf1 side returns to vdd"),
-    ("nl", "MFN", 20, 1, "ff_gate", "inn", "ff_tail", "vss", "gmf1 side, 2.5 uA"),
-    ("p", "MFD", 4, 2, "ff_gate", "ff_gate", "vdd", "vdd", "mirror keeps V2 in phase with the main path"),
-    ("p", "MFO", 4, 2, "v2", "ff_gate", "vdd", "vdd", "1:1 copy into V2"),
+    ("n", "MFT", 2, 2, "ff_tail", "ibias", "vss", "vss", "5 uA tail, gmf1 about 1.2 gm1 k2/k1"),
+    ("nl", "MFP", 20, 1, "stage2_fold", "inp", "ff_tail", "vss", "folded into stage2_fold, so the pair keeps 1 V of Vds"),
+    ("nl", "MFN", 20, 1, "vdd", "inn", "ff_tail", "vss", "other side returns to vdd"),
 ]
 for index, (kind, name, w, l, d, g, s, b, note) in enumerate(second):
     sheet.mos(kind, name, 3340, -250 + 130 * index, w, l, d, g, s, b, note)
@@ -101,8 +101,8 @@ sheet.mim("CB", 4440, 450, 48, 48, "v2", "pgate", "couples V2 onto the PMOS gate
 
 # ---- trim DAC ----------------------------------------------------------
 sheet.title("trim DAC", 5500, -400)
-sheet.mos("p", "MDR", 5540, -250, 0.42, 13, "dac_cascode", "pbias", "vdd", "vdd", "112 nA into 16 reference units")
-sheet.mos("p", "MDRC", 5540, -120, 0.42, 1, "dac_ref", "pcascode", "dac_cascode", "vdd", "cascode cuts the DAC's supply sensitivity")
+sheet.mos("p", "MDR", 5540, -250, 0.7, 13, "dac_cascode", "pbias", "vdd", "vdd", "about 190 nA into 16 reference units")
+sheet.mos("p", "MDRC", 5540, -120, 2, 1, "dac_ref", "pcascode", "dac_cascode", "vdd", "cascode cuts the DAC's supply sensitivity")
 sheet.instance("trim_dac", "XDAC", 5540, 300,
                ["vdd", "vss", "dac_ref", "ncascode", "fold_left", "fold_right", *(f"trim{bit}" for bit in reversed(range(7)))])
 sheet.text("A higher code sinks more from fold_left and lowers out.", 5540, 420)

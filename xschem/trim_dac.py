@@ -32,8 +32,9 @@ for bit in range(BITS):
     sheet.mos("n", f"MSL{bit}", 440, top, 0.42, 0.15, "left", f"trim_p{bit}", f"sum{bit}", "vss",
               "code bit high steers to left" if bit == 0 else "")
     sheet.mos("n", f"MSR{bit}", 640, top, 0.42, 0.15, "right", f"trim_n{bit}", f"sum{bit}", "vss", "")
-    sheet.mos("n", f"MC{bit}", 840, top, 0.42, 1, f"sum{bit}", "ncascode", f"unit{bit}", "vss",
-              "cascode holds the units' drains still as vdd moves" if bit == 0 else "")
+    sheet.mos("n", f"MC{bit}", 840, top, round(0.42 * 2 ** bit, 2), 1, f"sum{bit}", "ncascode", f"unit{bit}", "vss",
+              "cascode grows with the bit's weight, so every carry steps by one LSB" if bit == 0 else "",
+              max(1, 2 ** bit // 8))
     for unit in range(2 ** bit):
         column, row = unit % 16, unit // 16
         sheet.mos("n", f"MU{bit}_{unit}", 1100 + 120 * column, top + 100 * row, 0.42, 4,
