@@ -20,7 +20,7 @@ rows = [
     ("n", "MB4", 1, 2, "pcascode", "ibias", "vss", "2.5 uA for the PMOS cascode gate"),
     ("p", "MB5", 1.6, 4, "pcascode", "pcascode", "vdd", "sets pcascode 0.25 V above vss at ss_cold, so MB4 stays out of triode"),
     ("p", "MB6", 2, 2, "ncascode", "pbias", "vdd", "1.25 uA for the NMOS cascode gate"),
-    ("n", "MB7", 0.5, 8, "ncascode", "ncascode", "vss", "weak diode, about 1.0 V, clears MNL and MS2"),
+    ("n", "MB7", 0.5, 10, "ncascode", "ncascode", "vss", "weak diode, about 1.0 V, clears MNL and MS2"),
     ("p", "MB8", 2, 2, "buffer_cascode", "pbias", "vdd", "feeds the buffer cascode stack"),
     ("n", "MB9", 8, 2, "buffer_cascode", "buffer_cascode", "buffer_stack", "wide diodes keep the stack under vdd - 0.2 V at ss_cold"),
     ("n", "MB10", 8, 2, "buffer_stack", "buffer_stack", "vss", "lower diode of the stack"),
@@ -36,14 +36,14 @@ first = [
     ("n", "MT", 1.2, 2, "tail", "ibias", "vss", "vss", "2.5 uA tail", 1),
     ("nl", "M1A", 20, 1, "fold_right", "inp", "tail", "vss", "weak inversion, gm1 32 uS; large area for matching", 1),
     ("nl", "M1B", 20, 1, "fold_left", "inn", "tail", "vss", "matches M1A", 1),
-    ("p", "MTL", 130, 6, "fold_left", "pbias", "vdd", "vdd", "27 uA: pair, replica and 4 uA of branch at tt, 2 uA at ss_cold", 1),
-    ("p", "MTR", 130, 6, "fold_right", "pbias", "vdd", "vdd", "matches MTL", 1),
+    ("p", "MTL", 160, 6, "fold_left", "pbias", "vdd", "vdd", "33 uA, so the branch keeps 3 uA at ss_cold with inn high", 1),
+    ("p", "MTR", 160, 6, "fold_right", "pbias", "vdd", "vdd", "matches MTL", 1),
     ("p", "MCL", 16, 1, "mirror_gate", "pcascode", "fold_left", "vdd", "wide for a low Vsg, so MTL keeps its headroom", 1),
     ("p", "MCR", 16, 1, "v1", "pcascode", "fold_right", "vdd", "matches MCL, also passes the Cc current to V1", 1),
     ("n", "MNCL", 2, 1, "mirror_gate", "ncascode", "mirror_left", "vss", "wide-swing mirror cascode", 1),
-    ("n", "MNL", 4, 2, "mirror_left", "mirror_gate", "vss", "vss", "mirror, W/L=2 for a low Vdsat at ff_hot", 1),
+    ("n", "MNL", 8, 4, "mirror_left", "mirror_gate", "vss", "vss", "mirror, W/L=2 for a low Vdsat, 32 um2 for matching", 1),
     ("n", "MNCR", 2, 1, "v1", "ncascode", "mirror_right", "vss", "matches MNCL", 1),
-    ("n", "MNR", 4, 2, "mirror_right", "mirror_gate", "vss", "vss", "matches MNL", 1),
+    ("n", "MNR", 8, 4, "mirror_right", "mirror_gate", "vss", "vss", "matches MNL", 1),
     ("n", "MRP", 40, 1, "replica", "buffer_gate", "replica_source", "vss", "replica of MG1 so buffer current cancels", 5),
     ("n", "MRPC", 20, 0.5, "fold_left", "buffer_cascode", "replica", "vss", "replica of MGC1", 1),
     ("n", "MRPS", 15, 6, "replica_source", "ibias", "vss", "vss", "5 fingers of the vc sink unit", 5),
@@ -64,7 +64,7 @@ for index, (kind, name, w, l, d, g, s, b, note, nf) in enumerate(buffers):
     sheet.mos(kind, name, 2240, -250 + 130 * index, w, l, d, g, s, b, note, nf)
 sheet.mim("CC", 2240, 500, 48, 48, "vc", "out", "Cc, 4.8 pF sets the unity-gain frequency; bottom plate on out")
 sheet.mim("CO1", 2240, 650, 35, 35, "v1", "vss", "Co1, 2.6 pF; smaller values lift the phase margin")
-sheet.mim("CO2", 2240, 800, 19, 19, "v2", "damp", "with RD damps the inner loop through Cc, MG2 and the output stage")
+sheet.mim("CO2", 2240, 800, 22, 22, "v2", "damp", "with RD damps the inner loop through Cc, MG2 and the output stage")
 sheet.res("RD", 2240, 950, 0.35, 64.5, "damp", "vss", "vss",
           "60 kOhm; a plain capacitor here left 5 dB of gain margin at the complex pair")
 
@@ -74,10 +74,10 @@ second = [
     ("n", "M2", 6, 2, "stage2_gate", "v1", "vss", "vss", "gm2 105 uS at 8 uA"),
     ("p", "MP2D", 30, 2, "stage2_gate", "stage2_gate", "vdd", "vdd", "turns the stage non-inverting; wide for MP2O headroom"),
     ("p", "MP2O", 30, 2, "stage2_fold", "stage2_gate", "vdd", "vdd", "1:1 copy of M2"),
-    ("p", "MP2I", 48, 2, "stage2_fold", "pbias", "vdd", "vdd", "30 uA for MG2 and MFP, M2 keeps 8 uA at tt"),
+    ("p", "MP2I", 64, 2, "stage2_fold", "pbias", "vdd", "vdd", "40 uA, covers MG2 and MFP alone at ss_cold"),
     ("p", "MP2C", 48, 1, "v2", "pcascode", "stage2_fold", "vdd", "output cascode and buffer path to V2, low Vsg"),
-    ("n", "MS2C", 8, 1, "v2", "ncascode", "sink2", "vss", "cascode for gain at V2, wide for MS2 headroom"),
-    ("n", "MS2", 4.6, 2, "sink2", "ibias", "vss", "vss", "11.5 uA sink at V2"),
+    ("n", "MS2C", 4, 1, "v2", "ncascode", "sink2", "vss", "cascode for gain at V2"),
+    ("n", "MS2", 8.8, 2, "sink2", "ibias", "vss", "vss", "22 uA sink at V2, M2 keeps 8 uA at tt"),
     ("n", "MFT", 2, 2, "ff_tail", "ibias", "vss", "vss", "5 uA tail, gmf1 about 1.2 gm1 k2/k1"),
     ("nl", "MFP", 20, 1, "stage2_fold", "inp", "ff_tail", "vss", "folded into stage2_fold, so the pair keeps 1 V of Vds"),
     ("nl", "MFN", 20, 1, "vdd", "inn", "ff_tail", "vss", "other side returns to vdd"),
@@ -101,7 +101,7 @@ sheet.mim("CB", 4440, 450, 48, 48, "v2", "pgate", "couples V2 onto the PMOS gate
 
 # ---- trim DAC ----------------------------------------------------------
 sheet.title("trim DAC", 5500, -400)
-sheet.mos("p", "MDR", 5540, -250, 0.7, 13, "dac_cascode", "pbias", "vdd", "vdd", "about 190 nA into 16 reference units")
+sheet.mos("p", "MDR", 5540, -250, 1.0, 13, "dac_cascode", "pbias", "vdd", "vdd", "about 270 nA into 16 reference units, range 34 mV at ss_cold")
 sheet.mos("p", "MDRC", 5540, -120, 2, 1, "dac_ref", "pcascode", "dac_cascode", "vdd", "cascode cuts the DAC's supply sensitivity")
 sheet.instance("trim_dac", "XDAC", 5540, 300,
                ["vdd", "vss", "dac_ref", "ncascode", "fold_left", "fold_right", *(f"trim{bit}" for bit in reversed(range(7)))])
