@@ -1,7 +1,7 @@
 * twiller loop gain in unity gain with 100 pF
 * ---------------------------------------------------------------------------
 * loop.spice
-* Loop gain, phase margin and closed-loop ring of twiller_analog
+* Loop gain, phase and gain margins, closed-loop ring of twiller_analog
 * ---------------------------------------------------------------------------
 
 .include ../netlist/twiller_analog.spice
@@ -39,7 +39,7 @@ cload2 out2 0 100p
 .control
 set num_threads=1
 op
-ac dec 40 1 1g
+ac dec 100 1 1g
 let loopgain = -v(out)/v(sense)
 let loop_db = db(loopgain)
 let loop_phase = 180/pi*cph(loopgain)
@@ -49,7 +49,51 @@ meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_ugf find loop_phase at=ugf_hz
 let ugf_mhz = ugf_hz/1e6
 let pm_deg = 180 + phase_ugf
-print ugf_mhz pm_deg
+
+* ---- gain margin ------------------------------------------------------------
+* A point's band counts whole turns of its phase from -180 degrees, so a
+* change of band between neighbours is a -180 degree crossing modulo 360.
+* Gain and log frequency are interpolated at the phase crossing.
+let hz = real(frequency)
+let top = length(hz) - 1
+let next_to_top = top - 1
+let band = floor((loop_phase + 180)/360)
+let band_low = band[0,$&next_to_top]
+let band_high = band[1,$&top]
+let phase_low = loop_phase[0,$&next_to_top]
+let phase_high = loop_phase[1,$&top]
+let db_low = loop_db[0,$&next_to_top]
+let db_high = loop_db[1,$&top]
+let hz_low = hz[0,$&next_to_top]
+let hz_high = hz[1,$&top]
+
+let crossed = band_high ne band_low
+let boundary = 360*max(band_low, band_high) - 180
+let fraction = (boundary - phase_low)/(phase_high - phase_low + (crossed eq 0))
+let crossing_db = db_low + fraction*(db_high - db_low)
+let crossing_hz = exp(ln(hz_low) + fraction*(ln(hz_high) - ln(hz_low)))
+let counted = crossed*(crossing_hz gt ugf_hz)
+let margins = counted*(-crossing_db) + (1 - counted)*1e6
+
+* With no crossing above the unity-gain frequency up to 1 GHz, the margin is
+* the loop attenuation at 1 GHz, where the sweep ends.
+if vecmax(counted) gt 0
+  let gain_margin_db = vecmin(margins)
+  let phase_crossing_mhz = vecmax(counted*(margins eq gain_margin_db)*crossing_hz)/1e6
+else
+  let gain_margin_db = -loop_db[top]
+  let phase_crossing_mhz = hz[top]/1e6
+end
+
+* ---- margins, for a negative-feedback loop only ----------------------------
+* A cut probe reads 0 dB and 180 degrees and a reversed loop reads its
+* margins half a turn off, so neither may print a margin.
+let negative_feedback = (gain_db gt 20)*(phase_10hz_deg lt 0)*(phase_10hz_deg gt -180)
+if negative_feedback
+  print ugf_mhz pm_deg gain_margin_db phase_crossing_mhz
+else
+  echo "no margins: no negative-feedback loop gain at 10 Hz"
+end
 
 tran 2n 5u
 meas tran ring_pp pp v(out2) from=4u to=5u

@@ -70,19 +70,24 @@ def test_whole_circuit_reads_a_negative_error(tmp_path):
 
 
 # ---- loop: gain, unity-gain frequency and phase margin -----------------
-def loop_deck(**parameters):
+def loop_deck(stand_in="two_pole_analog.spice", ring=True, **parameters):
     deck = (ROOT / "bench" / "loop.spice").read_text()
-    deck = deck.replace(".include ../netlist/twiller_analog.spice", case("two_pole_analog.spice", **parameters))
+    deck = deck.replace(".include ../netlist/twiller_analog.spice", case(stand_in, **parameters))
     deck = deck.replace(".include code64.spice", (ROOT / "bench" / "code64.spice").read_text())
+    if not ring:
+        start = deck.index("tran 2n 5u")
+        deck = deck[:start] + deck[deck.index(".endc"):]
     return deck.replace(".option klu", ".option klu\n.param vdd=1.8")
 
 
+FREQUENCY = np.logspace(0, 9, 200001)
+S = 2j * np.pi * FREQUENCY
+
+
 def two_pole(gm, c1, r1, r2, load=100e-12):
-    frequency = np.logspace(0, 9, 200001)
-    s = 2j * np.pi * frequency
-    loop = gm * r1 / (1 + s * r1 * c1) / (1 + s * r2 * load)
+    loop = gm * r1 / (1 + S * r1 * c1) / (1 + S * r2 * load)
     crossing = np.argmax(np.abs(loop) < 1)
-    return frequency[crossing] / 1e6, 180 + np.degrees(np.angle(loop[crossing])), 20 * np.log10(abs(loop[0]))
+    return FREQUENCY[crossing] / 1e6, 180 + np.degrees(np.angle(loop[crossing])), 20 * np.log10(abs(loop[0]))
 
 
 @pytest.mark.parametrize("r2", [500, 2000])
@@ -98,3 +103,59 @@ def test_loop_reads_known_margin(tmp_path, r2):
 def test_loop_without_its_probe_fails(tmp_path):
     values, log = run(loop_deck().replace("vprobe probe 0 dc 0 ac 1", "vprobe probe 0 dc 0"), tmp_path)
     assert "pm_deg" not in values, log
+    assert "gain_margin_db" not in values, log
+
+
+# ---- loop: gain margin ---------------------------------------------------
+def crossings_above_unity(loop):
+    """(MHz, margin in dB) of each -180 degree crossing above the unity-gain frequency."""
+    gain = 20 * np.log10(np.abs(loop))
+    band = np.floor((np.degrees(np.unwrap(np.angle(loop))) + 180) / 360)
+    unity = np.argmax(gain < 0)
+    return [(FREQUENCY[i] / 1e6, -gain[i]) for i in np.nonzero(band[1:] != band[:-1])[0] if i >= unity]
+
+
+@pytest.mark.parametrize("gm", [40e-6, 80e-6])
+def test_gain_margin_of_three_poles(tmp_path, gm):
+    values, log = run(loop_deck("three_pole_analog.spice", gm=gm), tmp_path)
+    c1, r2, c2 = 1.2732e-12, 1e3, 15.915e-12
+    assert values["gain_margin_db"] == pytest.approx(20 * math.log10(2 * c1 / (gm * r2 * c2)), abs=0.05), log
+    assert values["phase_crossing_mhz"] == pytest.approx(1 / (2 * math.pi * r2 * c2) / 1e6, rel=0.005), log
+
+
+def conditional(zero, pole, gm=40e-6, c1=7.96e-12, r1=100e9, flat=0.2):
+    def tilt(zero, pole):
+        return (1 + S / (2 * np.pi * zero)) / (1 + S / (2 * np.pi * pole))
+    allpass = (1 - S / (2 * np.pi * 20e6)) / (1 + S / (2 * np.pi * 20e6))
+    return ((gm * r1 / (1 + S * r1 * c1) + flat) * tilt(300, 30) ** 2 * tilt(3e3, 30e3) ** 2
+            * allpass ** 4 * tilt(zero, pole))
+
+
+@pytest.mark.parametrize("zero, pole, lower", [(34.641e6, 11.547e6, 0), (11.547e6, 34.641e6, 1)])
+def test_gain_margin_takes_the_lower_crossing(tmp_path, zero, pole, lower):
+    crossings = crossings_above_unity(conditional(zero, pole))
+    assert len(crossings) == 2 and abs(crossings[0][1] - crossings[1][1]) > 5
+    assert min(crossings, key=lambda crossing: crossing[1]) == crossings[lower]
+    values, log = run(loop_deck("conditional_analog.spice", ring=False, tilt_zero=zero, tilt_pole=pole), tmp_path)
+    assert values["gain_margin_db"] == pytest.approx(crossings[lower][1], abs=0.1), log
+    assert values["phase_crossing_mhz"] == pytest.approx(crossings[lower][0], rel=0.01), log
+
+
+def test_gain_margin_without_a_crossing_is_read_at_1_ghz(tmp_path):
+    values, log = run(loop_deck(), tmp_path)
+    loop = 40e-6 * 1e9 / (1 + S * 1e9 * 3e-12) / (1 + S * 1e3 * 100e-12)
+    assert values["gain_margin_db"] == pytest.approx(-20 * math.log10(abs(loop[-1])), abs=0.1), log
+    assert values["phase_crossing_mhz"] == pytest.approx(1000), log
+
+
+@pytest.mark.parametrize("intact, broken", [
+    ("vprobe probe 0 dc 0 ac 1", "vprobe probe 0 dc 0"),
+    ("cbreak sense probe 1", "cbreak sense probe_cut 1"),
+    ("xdut vdd 0 ref inp out sense", "xdut vdd 0 ref inp out_cut sense"),
+    ("gstage  vss first inp sense", "gstage  vss first sense inp"),
+])
+def test_margins_of_a_broken_loop_are_not_printed(tmp_path, intact, broken):
+    deck = loop_deck("three_pole_analog.spice", ring=False)
+    assert intact in deck
+    values, log = run(deck.replace(intact, broken), tmp_path)
+    assert "gain_margin_db" not in values and "pm_deg" not in values, log
