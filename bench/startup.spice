@@ -1,11 +1,13 @@
-* twiller bias start-up with the OTA as load
+* twiller bias and output start-up
 * ---------------------------------------------------------------------------
 * startup.spice
-* Bias current settling after enable, supply ramp and enable toggle
+* Bias current and output settling after enable
 * ---------------------------------------------------------------------------
 
-* Each case is a bias cell driving an OTA in unity gain with 100 pF. The
-* current into the OTA is read through a zero-volt source.
+.include ../netlist/twiller_analog.spice
+
+* Cases A to C are a bias cell driving an OTA in unity gain with 100 pF at
+* code 0. The current into the OTA is read through a zero-volt source.
 
 * ---- case A: en raised on a steady supply ---------------------------------
 vsupply_a vdd_a 0 {vdd}
@@ -37,11 +39,48 @@ cload_c   out_c 0 100p
 vref      ref_source 0 0.9
 rref      ref_source ref 1k
 
+* ---- output cases: twiller_analog at code 64, en raised at 20 us ----------
+* out starts from rest, or is held at vdd or at vss through 1 kOhm by a
+* bench switch that opens as en rises.
+.subckt output_case vdd ref out hold_high hold_low
+ven        en_source 0 pwl(0 0 20u 0 20.002u {vdd})
+ren        en_source en 1k
+vinput     input_source 0 0.9
+rref       input_source ref 1k
+rinp       input_source inp 1k
+vcode_high code_high 0 {vdd}
+vcode_low  code_low  0 0
+rtrim6     code_high trim6     1k
+rtrim5     code_low  trim5     1k
+rtrim4     code_low  trim4     1k
+rtrim3     code_low  trim3     1k
+rtrim2     code_low  trim2     1k
+rtrim1     code_low  trim1     1k
+rtrim0     code_low  trim0     1k
+rloop_open code_low  loop_open 1k
+rfire      code_low  fire      1k
+xtwiller   vdd 0 ref inp out out en trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ loop_open fire comp twiller_analog
+cload      out 0 100p
+sup        vdd out hold_high 0 precharge
+sdown      out 0   hold_low  0 precharge
+.ends output_case
+
+vsupply_out vdd_out 0 {vdd}
+vhold       hold 0 pwl(0 1 20u 1 20.002u 0)
+vfree       free 0 0
+xrest       vdd_out ref_rest out_rest free free output_case
+xhigh       vdd_out ref_high out_high hold free output_case
+xlow        vdd_out ref_low  out_low  free hold output_case
+.model precharge sw vt=0.5 vh=0 ron=1k roff=1t
+
 .option klu method=gear
 
 * Settling is the last time the current lies outside 10% of its final value,
 * counted from the enabling edge (case B: from the end of the ramp). A case
-* that never starts counts as 1 ms.
+* that never starts counts as 1 ms. An output settles once it stays within 1%
+* of its ref. An output already in that band at the edge reads negative,
+* which fails the row, because a start must be seen.
 .control
 set num_threads=1
 tran 20n 1.05m 0 100n
@@ -58,6 +97,15 @@ let dead = (final_a lt 1u) + (final_b lt 1u) + (final_c lt 1u)
 let settle_us = max(max(settle_a_us, settle_b_us), settle_c_us) + 1000*(dead gt 0)
 let ibias_ua = final_a*1e6
 print settle_a_us settle_b_us settle_c_us settle_us ibias_ua
+
+let away_rest = (time ge 20u) * (abs(v(out_rest) - v(ref_rest)) gt 0.01*v(ref_rest))
+let away_high = (time ge 20u) * (abs(v(out_high) - v(ref_high)) gt 0.01*v(ref_high))
+let away_low = (time ge 20u) * (abs(v(out_low) - v(ref_low)) gt 0.01*v(ref_low))
+let out_settle_rest_us = (vecmax(away_rest * time) - 20u) * 1e6
+let out_settle_high_us = (vecmax(away_high * time) - 20u) * 1e6
+let out_settle_low_us = (vecmax(away_low * time) - 20u) * 1e6
+let out_settle_us = max(max(out_settle_rest_us, out_settle_high_us), out_settle_low_us)
+print out_settle_rest_us out_settle_high_us out_settle_low_us out_settle_us
 .endc
 
 .end

@@ -50,6 +50,25 @@ def test_startup_that_never_starts_fails_the_row(tmp_path):
     assert values["settle_us"] > 10, log
 
 
+@pytest.mark.parametrize("taus", [(1e-6, 2e-6, 3e-6), (3e-6, 2e-6, 1e-6), (1e-6, 3e-6, 2e-6)])
+def test_output_start_takes_the_slowest_case(tmp_path, taus):
+    values, log = startup(tmp_path, tau_rest=taus[0], tau_high=taus[1], tau_low=taus[2])
+    for name, tau in zip(("rest", "high", "low"), taus):
+        assert values[f"out_settle_{name}_us"] == pytest.approx(tau * math.log(100) * 1e6, rel=0.03), log
+    assert values["out_settle_us"] == pytest.approx(max(taus) * math.log(100) * 1e6, rel=0.03), log
+
+
+def test_output_that_never_settles_fails_the_row(tmp_path):
+    values, log = startup(tmp_path, stuck_low=1)
+    assert values["out_settle_us"] > 16, log
+
+
+def test_output_already_at_its_ref_reads_negative(tmp_path):
+    text = case("startup_currents.spice").replace("(time > 20u) * 0.9 * (1 - exp", "0.9 + 0 * (1 - exp")
+    values, log = run("* flat output\n" + text + control_block("startup.spice") + ".end\n", tmp_path)
+    assert values["out_settle_rest_us"] < 0, log
+
+
 # ---- whole circuit: code, done and error ------------------------------
 def whole_circuit(folder, **parameters):
     text = ("* trim code case\n" + case("trim_code.spice", **parameters)
@@ -159,3 +178,64 @@ def test_margins_of_a_broken_loop_are_not_printed(tmp_path, intact, broken):
     assert intact in deck
     values, log = run(deck.replace(intact, broken), tmp_path)
     assert "gain_margin_db" not in values and "pm_deg" not in values, log
+
+
+# ---- trim: range and carry steps ---------------------------------------
+BINARY = {f"w{bit}": 0.5e-3 * 2 ** bit for bit in range(7)}
+
+
+def trim_deck(**weights):
+    deck = (ROOT / "bench" / "trim.spice").read_text()
+    deck = deck.replace(".include ../netlist/twiller_analog.spice", case("trim_levels_analog.spice", **weights))
+    return deck.replace(".option klu", ".option klu\n.param vdd=1.8")
+
+
+def trim_figures(weights):
+    """Range, LSB and carry steps of an ideal decoder with the given weights in volts."""
+    w = [weights[f"w{bit}"] * 1e3 for bit in range(7)]
+    lsb = sum(w) / 127
+    low_carry = (w[5] - sum(w[:5])) / lsb
+    return {"range_high_mv": w[6], "range_low_mv": sum(w[:6]), "range_mv": min(w[6], sum(w[:6])), "lsb_mv": lsb,
+            "carry_31_lsb": low_carry, "carry_63_lsb": (w[6] - sum(w[:6])) / lsb, "carry_95_lsb": low_carry}
+
+
+@pytest.mark.parametrize("msb, smaller", [(32e-3, "range_low_mv"), (30e-3, "range_high_mv")])
+def test_trim_range_takes_the_smaller_side(tmp_path, msb, smaller):
+    weights = {**BINARY, "w6": msb}
+    values, log = run(trim_deck(**weights), tmp_path)
+    expected = trim_figures(weights)
+    for name in ("range_high_mv", "range_low_mv", "range_mv", "lsb_mv"):
+        assert values[name] == pytest.approx(expected[name], abs=1e-3), log
+    assert values["range_mv"] == pytest.approx(expected[smaller], abs=1e-3), log
+
+
+@pytest.mark.parametrize("w5, w6", [(15.649278e-3, 32.044943e-3), (16.406581e-3, 32.057678e-3)])
+def test_trim_carries_find_the_least_and_greatest_step(tmp_path, w5, w6):
+    weights = {**BINARY, "w5": w5, "w6": w6}
+    values, log = run(trim_deck(**weights), tmp_path)
+    expected = trim_figures(weights)
+    steps = sorted([expected["carry_31_lsb"], expected["carry_63_lsb"]])
+    assert steps == pytest.approx([0.3, 1.8], abs=1e-3)
+    for name in ("carry_31_lsb", "carry_63_lsb", "carry_95_lsb"):
+        assert values[name] == pytest.approx(expected[name], abs=2e-3), log
+    assert values["carry_min_lsb"] == pytest.approx(0.3, abs=2e-3), log
+    assert values["carry_max_lsb"] == pytest.approx(1.8, abs=2e-3), log
+
+
+def test_trim_pins_in_reverse_order_fail_the_range(tmp_path):
+    deck = trim_deck(**BINARY)
+    pins = "trim6 trim5 trim4 trim3 trim2 trim1 trim0"
+    assert pins in deck.split("xdut")[1]
+    before, after = deck.split("xdut")
+    values, log = run(before + "xdut" + after.replace(pins, "trim0 trim1 trim2 trim3 trim4 trim5 trim6", 1), tmp_path)
+    assert values["range_high_mv"] == pytest.approx(0.5, abs=1e-3), log
+    assert values["range_mv"] < 20, log
+
+
+def test_trim_pins_left_undriven_fail_the_range_and_give_no_steps(tmp_path):
+    deck = trim_deck(**BINARY)
+    for bit in range(7):
+        deck = deck.replace(f"rtrim{bit} bit{bit} trim{bit} 1k", "")
+    values, log = run(deck, tmp_path)
+    assert values["range_mv"] == pytest.approx(0, abs=1e-3), log
+    assert "carry_min_lsb" not in values and "carry_max_lsb" not in values, log

@@ -1,6 +1,6 @@
 * ---------------------------------------------------------------------------
 * startup_currents.spice
-* Three bias currents with known first-order start-up
+* Bias currents and outputs with known first-order start-up
 * ---------------------------------------------------------------------------
 
 * Each current rises to 10 uA with its own time constant after its enabling
@@ -13,3 +13,14 @@ vmeter_b node_b 0 0
 bb 0 node_b i = {(1 - dead_b) * (time > 1m) * 10u * (1 - exp(-(time - 1m) / tau_b))}
 vmeter_c node_c 0 0
 bc 0 node_c i = {(time > 60u) * 10u * (1 - exp(-(time - 60u) / tau_c))}
+
+* Each output moves from 0 V, vdd or 0 V to its ref of 0.9 V after en rises
+* at 20 us, so it enters the 1% band tau ln(100) later. stuck_low = 1 stops
+* the low case 30 mV short of its ref.
+.param tau_rest=1u tau_high=2u tau_low=3u stuck_low=0
+vref_rest ref_rest 0 0.9
+vref_high ref_high 0 0.9
+vref_low  ref_low  0 0.9
+brest out_rest 0 v = {(time > 20u) * 0.9 * (1 - exp(-(time - 20u) / tau_rest))}
+bhigh out_high 0 v = {0.9 + 0.9 * ((time <= 20u) + (time > 20u) * exp(-(time - 20u) / tau_high))}
+blow  out_low  0 v = {(time > 20u) * (0.9 - 30m * stuck_low) * (1 - exp(-(time - 20u) / tau_low))}
