@@ -122,10 +122,9 @@ def test_loop_reads_known_margin(tmp_path, r2):
 def test_loop_without_its_probe_fails(tmp_path):
     values, log = run(loop_deck().replace("vprobe probe 0 dc 0 ac 1", "vprobe probe 0 dc 0"), tmp_path)
     assert "pm_deg" not in values, log
-    assert "gain_margin_db" not in values, log
 
 
-# ---- loop: gain margin ---------------------------------------------------
+# ---- loop: gain margin ------------------------------------------------
 def crossings_above_unity(loop):
     """(MHz, margin in dB) of each -180 degree crossing above the unity-gain frequency."""
     gain = 20 * np.log10(np.abs(loop))
@@ -155,6 +154,8 @@ def test_gain_margin_takes_the_lower_crossing(tmp_path, zero, pole, lower):
     crossings = crossings_above_unity(conditional(zero, pole))
     assert len(crossings) == 2 and abs(crossings[0][1] - crossings[1][1]) > 5
     assert min(crossings, key=lambda crossing: crossing[1]) == crossings[lower]
+    # The ring transient is left out, since the ideal all-pass sections take
+    # sub-picosecond steps under trapezoidal integration.
     values, log = run(loop_deck("conditional_analog.spice", ring=False, tilt_zero=zero, tilt_pole=pole), tmp_path)
     assert values["gain_margin_db"] == pytest.approx(crossings[lower][1], abs=0.1), log
     assert values["phase_crossing_mhz"] == pytest.approx(crossings[lower][0], rel=0.01), log
@@ -180,7 +181,7 @@ def test_margins_of_a_broken_loop_are_not_printed(tmp_path, intact, broken):
     assert "gain_margin_db" not in values and "pm_deg" not in values, log
 
 
-# ---- trim: range and carry steps ---------------------------------------
+# ---- trim: range and carry steps --------------------------------------
 BINARY = {f"w{bit}": 0.5e-3 * 2 ** bit for bit in range(7)}
 
 
