@@ -40,8 +40,9 @@ vref      ref_source 0 0.9
 rref      ref_source ref 1k
 
 * ---- output cases: twiller_analog at code 64, en raised at 20 us ----------
-* out starts from rest, or is held at vdd or at vss through 1 kOhm by a
-* bench switch that opens as en rises.
+* out starts from rest, or is held at vdd or at vss by a bench switch that
+* opens as en rises. The switch has 10 Ohm, because with en low the OTA output
+* sinks about 1 mA and held out near 0.9 V at tt through 1 kOhm.
 .subckt output_case vdd ref out hold_high hold_low
 ven        en_source 0 pwl(0 0 20u 0 20.002u {vdd})
 ren        en_source en 1k
@@ -72,7 +73,7 @@ vfree       free 0 0
 xrest       vdd_out ref_rest out_rest free free output_case
 xhigh       vdd_out ref_high out_high hold free output_case
 xlow        vdd_out ref_low  out_low  free hold output_case
-.model precharge sw vt=0.5 vh=0 ron=1k roff=1t
+.model precharge sw vt=0.5 vh=0 ron=10 roff=1t
 
 .option klu method=gear
 
@@ -105,7 +106,16 @@ let out_settle_rest_us = (vecmax(away_rest * time) - 20u) * 1e6
 let out_settle_high_us = (vecmax(away_high * time) - 20u) * 1e6
 let out_settle_low_us = (vecmax(away_low * time) - 20u) * 1e6
 let out_settle_us = max(max(out_settle_rest_us, out_settle_high_us), out_settle_low_us)
-print out_settle_rest_us out_settle_high_us out_settle_low_us out_settle_us
+
+* The held cases count only if out sat within 5% of its rail before the edge.
+meas tran held_high find v(out_high) at=19.9u
+meas tran held_low find v(out_low) at=19.9u
+meas tran supply find v(vdd_out) at=19.9u
+if (held_high gt 0.95*supply) and (held_low lt 0.05*supply)
+  print out_settle_rest_us out_settle_high_us out_settle_low_us out_settle_us
+else
+  echo "no output start-up: out was not held at its rail before en rose"
+end
 .endc
 
 .end

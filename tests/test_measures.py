@@ -63,6 +63,12 @@ def test_output_that_never_settles_fails_the_row(tmp_path):
     assert values["out_settle_us"] > 16, log
 
 
+def test_output_not_held_at_its_rail_gives_no_figure(tmp_path):
+    values, log = startup(tmp_path, held_high=0.92)
+    assert "out_settle_us" not in values and "out_settle_high_us" not in values, log
+    assert values["settle_us"] == pytest.approx(3 * math.log(10), rel=0.05), log
+
+
 def test_output_already_at_its_ref_reads_negative(tmp_path):
     text = case("startup_currents.spice").replace("(time > 20u) * 0.9 * (1 - exp", "0.9 + 0 * (1 - exp")
     values, log = run("* flat output\n" + text + control_block("startup.spice") + ".end\n", tmp_path)

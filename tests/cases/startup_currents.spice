@@ -16,11 +16,13 @@ bc 0 node_c i = {(time > 60u) * 10u * (1 - exp(-(time - 60u) / tau_c))}
 
 * Each output moves from 0 V, vdd or 0 V to its ref of 0.9 V after en rises
 * at 20 us, so it enters the 1% band tau ln(100) later. stuck_low = 1 stops
-* the low case 30 mV short of its ref.
-.param tau_rest=1u tau_high=2u tau_low=3u stuck_low=0
+* the low case 30 mV short of its ref, and held_high sets the high case's
+* level before the edge.
+.param tau_rest=1u tau_high=2u tau_low=3u stuck_low=0 held_high=1.8
+vsupply_out vdd_out 0 1.8
 vref_rest ref_rest 0 0.9
 vref_high ref_high 0 0.9
 vref_low  ref_low  0 0.9
 brest out_rest 0 v = {(time > 20u) * 0.9 * (1 - exp(-(time - 20u) / tau_rest))}
-bhigh out_high 0 v = {0.9 + 0.9 * ((time <= 20u) + (time > 20u) * exp(-(time - 20u) / tau_high))}
+bhigh out_high 0 v = {(time <= 20u) * held_high + (time > 20u) * (0.9 + 0.9 * exp(-(time - 20u) / tau_high))}
 blow  out_low  0 v = {(time > 20u) * (0.9 - 30m * stuck_low) * (1 - exp(-(time - 20u) / tau_low))}
