@@ -50,6 +50,31 @@ def test_startup_that_never_starts_fails_the_row(tmp_path):
     assert values["settle_us"] > 10, log
 
 
+@pytest.mark.parametrize("taus", [(1e-6, 2e-6, 3e-6), (3e-6, 2e-6, 1e-6), (1e-6, 3e-6, 2e-6)])
+def test_output_start_takes_the_slowest_case(tmp_path, taus):
+    values, log = startup(tmp_path, tau_rest=taus[0], tau_high=taus[1], tau_low=taus[2])
+    for name, tau in zip(("rest", "high", "low"), taus):
+        assert values[f"out_settle_{name}_us"] == pytest.approx(tau * math.log(100) * 1e6, rel=0.03), log
+    assert values["out_settle_us"] == pytest.approx(max(taus) * math.log(100) * 1e6, rel=0.03), log
+
+
+def test_output_that_never_settles_fails_the_row(tmp_path):
+    values, log = startup(tmp_path, stuck_low=1)
+    assert values["out_settle_us"] > 16, log
+
+
+def test_output_not_held_at_its_rail_gives_no_figure(tmp_path):
+    values, log = startup(tmp_path, held_high=0.92)
+    assert "out_settle_us" not in values and "out_settle_high_us" not in values, log
+    assert values["settle_us"] == pytest.approx(3 * math.log(10), rel=0.05), log
+
+
+def test_output_already_at_its_ref_reads_negative(tmp_path):
+    text = case("startup_currents.spice").replace("(time > 20u) * 0.9 * (1 - exp", "0.9 + 0 * (1 - exp")
+    values, log = run("* flat output\n" + text + control_block("startup.spice") + ".end\n", tmp_path)
+    assert values["out_settle_rest_us"] < 0, log
+
+
 # ---- whole circuit: code, done and error ------------------------------
 def whole_circuit(folder, **parameters):
     text = ("* trim code case\n" + case("trim_code.spice", **parameters)
@@ -70,19 +95,24 @@ def test_whole_circuit_reads_a_negative_error(tmp_path):
 
 
 # ---- loop: gain, unity-gain frequency and phase margin -----------------
-def loop_deck(**parameters):
+def loop_deck(stand_in="two_pole_analog.spice", ring=True, **parameters):
     deck = (ROOT / "bench" / "loop.spice").read_text()
-    deck = deck.replace(".include ../netlist/twiller_analog.spice", case("two_pole_analog.spice", **parameters))
+    deck = deck.replace(".include ../netlist/twiller_analog.spice", case(stand_in, **parameters))
     deck = deck.replace(".include code64.spice", (ROOT / "bench" / "code64.spice").read_text())
+    if not ring:
+        start = deck.index("tran 2n 5u")
+        deck = deck[:start] + deck[deck.index(".endc"):]
     return deck.replace(".option klu", ".option klu\n.param vdd=1.8")
 
 
+FREQUENCY = np.logspace(0, 9, 200001)
+S = 2j * np.pi * FREQUENCY
+
+
 def two_pole(gm, c1, r1, r2, load=100e-12):
-    frequency = np.logspace(0, 9, 200001)
-    s = 2j * np.pi * frequency
-    loop = gm * r1 / (1 + s * r1 * c1) / (1 + s * r2 * load)
+    loop = gm * r1 / (1 + S * r1 * c1) / (1 + S * r2 * load)
     crossing = np.argmax(np.abs(loop) < 1)
-    return frequency[crossing] / 1e6, 180 + np.degrees(np.angle(loop[crossing])), 20 * np.log10(abs(loop[0]))
+    return FREQUENCY[crossing] / 1e6, 180 + np.degrees(np.angle(loop[crossing])), 20 * np.log10(abs(loop[0]))
 
 
 @pytest.mark.parametrize("r2", [500, 2000])
@@ -98,3 +128,121 @@ def test_loop_reads_known_margin(tmp_path, r2):
 def test_loop_without_its_probe_fails(tmp_path):
     values, log = run(loop_deck().replace("vprobe probe 0 dc 0 ac 1", "vprobe probe 0 dc 0"), tmp_path)
     assert "pm_deg" not in values, log
+
+
+# ---- loop: gain margin ------------------------------------------------
+def crossings_above_unity(loop):
+    """(MHz, margin in dB) of each -180 degree crossing above the unity-gain frequency."""
+    gain = 20 * np.log10(np.abs(loop))
+    band = np.floor((np.degrees(np.unwrap(np.angle(loop))) + 180) / 360)
+    unity = np.argmax(gain < 0)
+    return [(FREQUENCY[i] / 1e6, -gain[i]) for i in np.nonzero(band[1:] != band[:-1])[0] if i >= unity]
+
+
+@pytest.mark.parametrize("gm", [40e-6, 80e-6])
+def test_gain_margin_of_three_poles(tmp_path, gm):
+    values, log = run(loop_deck("three_pole_analog.spice", gm=gm), tmp_path)
+    c1, r2, c2 = 1.2732e-12, 1e3, 15.915e-12
+    assert values["gain_margin_db"] == pytest.approx(20 * math.log10(2 * c1 / (gm * r2 * c2)), abs=0.05), log
+    assert values["phase_crossing_mhz"] == pytest.approx(1 / (2 * math.pi * r2 * c2) / 1e6, rel=0.005), log
+
+
+def conditional(zero, pole, gm=40e-6, c1=7.96e-12, r1=100e9, flat=0.2):
+    def tilt(zero, pole):
+        return (1 + S / (2 * np.pi * zero)) / (1 + S / (2 * np.pi * pole))
+    allpass = (1 - S / (2 * np.pi * 20e6)) / (1 + S / (2 * np.pi * 20e6))
+    return ((gm * r1 / (1 + S * r1 * c1) + flat) * tilt(300, 30) ** 2 * tilt(3e3, 30e3) ** 2
+            * allpass ** 4 * tilt(zero, pole))
+
+
+@pytest.mark.parametrize("zero, pole, lower", [(34.641e6, 11.547e6, 0), (11.547e6, 34.641e6, 1)])
+def test_gain_margin_takes_the_lower_crossing(tmp_path, zero, pole, lower):
+    crossings = crossings_above_unity(conditional(zero, pole))
+    assert len(crossings) == 2 and abs(crossings[0][1] - crossings[1][1]) > 5
+    assert min(crossings, key=lambda crossing: crossing[1]) == crossings[lower]
+    # The ring transient is left out, since the ideal all-pass sections take
+    # sub-picosecond steps under trapezoidal integration.
+    values, log = run(loop_deck("conditional_analog.spice", ring=False, tilt_zero=zero, tilt_pole=pole), tmp_path)
+    assert values["gain_margin_db"] == pytest.approx(crossings[lower][1], abs=0.1), log
+    assert values["phase_crossing_mhz"] == pytest.approx(crossings[lower][0], rel=0.01), log
+
+
+def test_gain_margin_without_a_crossing_is_read_at_1_ghz(tmp_path):
+    values, log = run(loop_deck(), tmp_path)
+    loop = 40e-6 * 1e9 / (1 + S * 1e9 * 3e-12) / (1 + S * 1e3 * 100e-12)
+    assert values["gain_margin_db"] == pytest.approx(-20 * math.log10(abs(loop[-1])), abs=0.1), log
+    assert values["phase_crossing_mhz"] == pytest.approx(1000), log
+
+
+@pytest.mark.parametrize("intact, broken", [
+    ("vprobe probe 0 dc 0 ac 1", "vprobe probe 0 dc 0"),
+    ("cbreak sense probe 1", "cbreak sense probe_cut 1"),
+    ("xdut vdd 0 ref inp out sense", "xdut vdd 0 ref inp out_cut sense"),
+    ("gstage  vss first inp sense", "gstage  vss first sense inp"),
+])
+def test_margins_of_a_broken_loop_are_not_printed(tmp_path, intact, broken):
+    deck = loop_deck("three_pole_analog.spice", ring=False)
+    assert intact in deck
+    values, log = run(deck.replace(intact, broken), tmp_path)
+    assert "gain_margin_db" not in values and "pm_deg" not in values, log
+
+
+# ---- trim: range and carry steps --------------------------------------
+BINARY = {f"w{bit}": 0.5e-3 * 2 ** bit for bit in range(7)}
+
+
+def trim_deck(**weights):
+    deck = (ROOT / "bench" / "trim.spice").read_text()
+    deck = deck.replace(".include ../netlist/twiller_analog.spice", case("trim_levels_analog.spice", **weights))
+    return deck.replace(".option klu", ".option klu\n.param vdd=1.8")
+
+
+def trim_figures(weights):
+    """Range, LSB and carry steps of an ideal decoder with the given weights in volts."""
+    w = [weights[f"w{bit}"] * 1e3 for bit in range(7)]
+    lsb = sum(w) / 127
+    low_carry = (w[5] - sum(w[:5])) / lsb
+    return {"range_high_mv": w[6], "range_low_mv": sum(w[:6]), "range_mv": min(w[6], sum(w[:6])), "lsb_mv": lsb,
+            "carry_31_lsb": low_carry, "carry_63_lsb": (w[6] - sum(w[:6])) / lsb, "carry_95_lsb": low_carry}
+
+
+@pytest.mark.parametrize("msb, smaller", [(32e-3, "range_low_mv"), (30e-3, "range_high_mv")])
+def test_trim_range_takes_the_smaller_side(tmp_path, msb, smaller):
+    weights = {**BINARY, "w6": msb}
+    values, log = run(trim_deck(**weights), tmp_path)
+    expected = trim_figures(weights)
+    for name in ("range_high_mv", "range_low_mv", "range_mv", "lsb_mv"):
+        assert values[name] == pytest.approx(expected[name], abs=1e-3), log
+    assert values["range_mv"] == pytest.approx(expected[smaller], abs=1e-3), log
+
+
+@pytest.mark.parametrize("w5, w6", [(15.649278e-3, 32.044943e-3), (16.406581e-3, 32.057678e-3)])
+def test_trim_carries_find_the_least_and_greatest_step(tmp_path, w5, w6):
+    weights = {**BINARY, "w5": w5, "w6": w6}
+    values, log = run(trim_deck(**weights), tmp_path)
+    expected = trim_figures(weights)
+    steps = sorted([expected["carry_31_lsb"], expected["carry_63_lsb"]])
+    assert steps == pytest.approx([0.3, 1.8], abs=1e-3)
+    for name in ("carry_31_lsb", "carry_63_lsb", "carry_95_lsb"):
+        assert values[name] == pytest.approx(expected[name], abs=2e-3), log
+    assert values["carry_min_lsb"] == pytest.approx(0.3, abs=2e-3), log
+    assert values["carry_max_lsb"] == pytest.approx(1.8, abs=2e-3), log
+
+
+def test_trim_pins_in_reverse_order_fail_the_range(tmp_path):
+    deck = trim_deck(**BINARY)
+    pins = "trim6 trim5 trim4 trim3 trim2 trim1 trim0"
+    assert pins in deck.split("xdut")[1]
+    before, after = deck.split("xdut")
+    values, log = run(before + "xdut" + after.replace(pins, "trim0 trim1 trim2 trim3 trim4 trim5 trim6", 1), tmp_path)
+    assert values["range_high_mv"] == pytest.approx(0.5, abs=1e-3), log
+    assert values["range_mv"] < 20, log
+
+
+def test_trim_pins_left_undriven_fail_the_range_and_give_no_steps(tmp_path):
+    deck = trim_deck(**BINARY)
+    for bit in range(7):
+        deck = deck.replace(f"rtrim{bit} bit{bit} trim{bit} 1k", "")
+    values, log = run(deck, tmp_path)
+    assert values["range_mv"] == pytest.approx(0, abs=1e-3), log
+    assert "carry_min_lsb" not in values and "carry_max_lsb" not in values, log
