@@ -17,13 +17,15 @@ ren     en_source en 1k
 
 .include code64.spice
 
-* ---- loop broken between out and sense ------------------------------------
+* ---- test signal injected in series between out and sense ----------------
+* The loop stays closed at DC, so the operating point is that of the buffer.
+* An inductor break let ngspice fall back to a transient operating point with
+* sense held low and out at vdd. sense drives only gates, so the ratio below
+* is the loop gain.
 xdut vdd 0 ref inp out sense en trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + loop_open fire comp twiller_analog
 cload out 0 100p
-lbreak out sense 1G
-cbreak sense probe 1
-vprobe probe 0 dc 0 ac 1
+vprobe sense out dc 0 ac 1
 
 * ---- closed-loop copy for the ring test -----------------------------------
 vstep   step_source 0 pwl(0 0.9 1u 0.9 1.002u 0.905)
@@ -33,7 +35,7 @@ xring vdd 0 ref2 inp2 out2 out2 en trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + loop_open fire comp2 twiller_analog
 cload2 out2 0 100p
 
-.nodeset v(out)=0.9 v(sense)=0.9 v(out2)=0.9
+.nodeset v(out)=0.9 v(out2)=0.9
 .option klu
 
 .control

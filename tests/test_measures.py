@@ -126,7 +126,7 @@ def test_loop_reads_known_margin(tmp_path, r2):
 
 
 def test_loop_without_its_probe_fails(tmp_path):
-    values, log = run(loop_deck().replace("vprobe probe 0 dc 0 ac 1", "vprobe probe 0 dc 0"), tmp_path)
+    values, log = run(loop_deck().replace("vprobe sense out dc 0 ac 1", "vprobe sense out dc 0"), tmp_path)
     assert "pm_deg" not in values, log
 
 
@@ -175,8 +175,8 @@ def test_gain_margin_without_a_crossing_is_read_at_1_ghz(tmp_path):
 
 
 @pytest.mark.parametrize("intact, broken", [
-    ("vprobe probe 0 dc 0 ac 1", "vprobe probe 0 dc 0"),
-    ("cbreak sense probe 1", "cbreak sense probe_cut 1"),
+    ("vprobe sense out dc 0 ac 1", "vprobe sense out dc 0"),
+    ("vprobe sense out dc 0 ac 1", "vprobe sense_cut out dc 0 ac 1"),
     ("xdut vdd 0 ref inp out sense", "xdut vdd 0 ref inp out_cut sense"),
     ("gstage  vss first inp sense", "gstage  vss first sense inp"),
 ])
