@@ -36,9 +36,33 @@ A cascode added to the NMOS that sets the PMOS reference took its gate from a vo
 
 The DAC reference was first one device with 16 fingers of 0.42 um. The kit's model bin for that finger width has a negative Pclm and ngspice stopped. The reference is now 16 repeated unit devices, which also matches the units.
 
-### 1.9 Second state of the OTA alone at ss_cold (open)
+### 1.9 Second state with out at vdd
 
-At ss_cold a block run of the OTA with an ideal 7 uA bias ramp and inn tied to out settled with out at vdd and both fold nodes near 0.33 V. The benches that hold the bias cell start correctly at every corner, and a copy of the step bench stepping 0.8 V to 1.0 V at ss_cold settled in 0.68 us. Two changes were tried and both were taken back. Raising the stage-2 fold source and the V2 sink by 4 uA together starved M2 at ff_hot, so the stage-2 mirror cascode went into triode (psrr_1k 33.9 dB, cal_neg -12.6 mV). Widening the folding sources from 84 um to 110 um at 6 um length made the loop bench's operating point fail to converge at ss_cold, and at ff_hot psrr_1k fell from 61.0 dB to 33.3 dB and the whole-circuit search ended at code 15 instead of 59. The cause is not yet found, and the case is on the pending list.
+At ss_cold a block run of the OTA with an ideal 7 uA bias ramp and inn tied to out settled with out at vdd and both fold nodes near 0.33 V. Two changes were tried on the first cut and both were taken back. Raising the stage-2 fold source and the V2 sink by 4 uA together starved M2 at ff_hot (psrr_1k 33.9 dB, cal_neg -12.6 mV). Widening the folding sources from 84 um to 110 um made the inductor-broken loop bench fail its operating point at ss_cold.
+
+Two causes were found. The first is in the loop bench. With a 1 GH break between out and sense, ngspice fell back to a transient operating point in which the 1 F coupling capacitor held sense near 0.34 V while out went to vdd, so the amplifier simply answered an input below inp. The bench now injects its test signal in series between out and sense (section 2.4).
+
+The second is in the circuit. PMOS-derived currents fall to 0.5 to 0.6 of their tt value at ss_cold while NMOS sinks fall to 0.7, because the mirrors use different lengths from their references. The fold node then fed the replica sink, the trim DAC and, with inn high, the whole tail, with 0.4 uA to spare. Over 30 mismatch samples at ss_cold one sample's operating point converged with out at vdd, M1B in triode and fold_left, tail and the replica node at 0.37 V. MTL and MTR now give 33 uA at tt (3 uA of branch current at ss_cold with inn high), and MP2I alone covers MG2 and MFP at ss_cold. The same 30 samples and 30 at ss_lo all converge at 0.9 V.
+
+### 1.10 Gain margin of 5 dB at the complex pair
+
+The loop gain of the first cut stayed near -5 dB from 4 MHz to 10 MHz and crossed -180 degrees on a resonant peak there, a gain margin of 5.4 dB at tt and 4.9 dB at ss_cold. The inner loop through Cc, MG2 and the output stage crosses over near the vc pole (gmc/Cc), so it is barely damped. A larger Cc (5.8 pF) made the peak +12.8 dB at ss_cold, a larger Co2 alone (1 pF) took 11 degrees of phase margin at ff_hot, and 50% more output-stage current added gate capacitance at V2 and lowered the margin. Co2 now returns through RD (60 kOhm of res_high_po), which turns V2 resistive at the pair, and the buffer sink carries 39 uA instead of 26 uA, which lifts the vc pole by half. The gain margin is now at least 10.8 dB on the schematic at every corner and crossing, and 9.5 dB with the layout estimate.
+
+### 1.11 Feed-forward pair without headroom
+
+The feed-forward pair drained into a PMOS diode whose gate sat 1.24 V below vdd at ss_cold, so MFN had 39 mV of Vds against a Vdsat of 40 mV. The pair is now folded into stage2_fold, where MFP drains and MFN returns to vdd, and it keeps about 1 V of Vds. This also removed the feed-forward mirror pole, so the feed-forward path became stronger at high frequency and the loop gain peaked above 0 dB near 9 MHz. The tail went from 5 uA to 2.5 uA and back to 5 uA once RD damped the pair.
+
+### 1.12 Cascode bias for 1.62 V
+
+pcascode sat at 0.13 V at ss_cold, which left MB4 in triode, and sink2 and mirror_left left MS2 and MNL in triode at ff_hot. MB5, MB7, MB9 and MB10 were resized and MCL, MCR and MP2C widened for lower Vsg. doc/records/headroom.md gives every device's margin and names the exceptions.
+
+### 1.13 Untrimmed offset doubled by the headroom fixes
+
+Widening the NMOS mirror to 4/2 and raising the buffer and fold currents took the untrimmed sigma from 4.2 mV to 6.3 mV at tt. The buffers' own mismatch (their share of the vc sink) and the mirror dominate, each referred through its gm over the 32 uS of the pair. Buffers 2 um long brought the sigma to 4.3 mV but took the gain margin with the layout estimate at ss_lo to 5.5 dB, so the buffers stay 1 um long. The mirror is 8/4, and the trim range was widened instead (section 1.14).
+
+### 1.14 Trim range and MSB carry
+
+The first cut's range was +23.9 and -24.1 mV at tt and 22.7 mV at ff_hot, and one 0.42/1 cascode carried all 64 units of bit 6, so the 63/64 carry stepped 0.1 to 0.3 LSB and went negative at ss_cold. Each bit's cascode now grows with its weight (W = 0.42 um times 2^bit), which brings every carry to 0.9 to 1.0 LSB. The range scales with kT/q, so it is smallest at the cold corners. MDR is 1.0/13, which gives 34 mV at ss_cold, enough for 15 mV plus three times the 6.4 mV sigma there, 39 mV at tt and 43 mV at ff_hot, with an LSB of 0.68 mV at ff_hot.
 
 ## 2 Benches
 
@@ -53,6 +77,14 @@ Trapezoidal integration left a false 30% tail on the bias current for over 100 u
 ### 2.3 Offset operating point by transient fallback
 
 The offset bench raised en at 2 us, so its operating point was taken with the bias off and the OTA nodes floating. For one of 30 mismatch samples at tt, gmin and source stepping both failed and ngspice fell back to a transient. The bench now holds en high from the start with a node set for out, and both samples of a 2-sample run converged directly with the same offsets.
+
+### 2.4 Loop bench with an inductor break
+
+The loop bench broke the loop with 1 GH and fed the test signal through 1 F. With the new OTA, Newton's method failed at every corner and the transient fallback settled with sense held low and out at vdd, which printed a DC gain of -155 dB. The test signal is now a 0 V source in series between out and sense. sense drives only the switch and the latch, so -v(out)/v(sense) is the loop gain, and the operating point is the closed loop's. The first cut gives the same margins both ways (73.8 degrees and 5.5 dB at tt).
+
+### 2.5 Operating point of the trim DAC
+
+With the cascodes scaled, Newton's method failed at tt as well, and only the transient fallback found the operating point. The DAC units carry about 15 nA. The configuration sets rshunt to 1 TOhm, which adds 1 pA at 1 V, and every operating point now converges directly.
 
 ## 3 Bias
 
