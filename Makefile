@@ -10,7 +10,7 @@ PYTHON     ?= python3
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_RUN := $(XSCHEM) -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlists schematics sim test tools clean
+.PHONY: all netlists schematics sim test tools clean crossings mismatch headroom
 all: netlists rtl
 
 include rtl/build.mk
@@ -46,6 +46,65 @@ sim: all
 test: all
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	$(PYTHON) -m pytest tests
+
+# ---- sweeps: crossings, mismatch and headroom ------------------------
+# Each signoff sim gets its own out folder, since signoff refuses a second
+# run in a folder that is in use. -j is always given, because signoff sim
+# otherwise takes every core for samples.
+SWEEP_CONFIG     := sweeps/crossings.toml
+SWEEP_JOBS       := 2
+CROSSINGS        := ss_lo ff_lv ss_hot ff_cold
+CROSSING_BENCHES := loop psrr step startup trim system
+SWEEP_CORNERS    := tt ss_cold ff_hot $(CROSSINGS)
+CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=%.$(corner))) \
+                    $(SWEEP_CORNERS:%=loop_estimate.%)
+HEADROOM_RUNS    := $(SWEEP_CORNERS:%=headroom.%)
+MISMATCH_BENCHES := offset cal_pos cal_neg
+MISMATCH_CORNERS ?= tt ss_cold ff_hot
+SAMPLES          ?= 30
+MISMATCH_RUNS    := $(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_BENCHES:%=%.$(corner)))
+RUN_BENCH         = $(basename $*)
+RUN_CORNER        = $(patsubst .%,%,$(suffix $*))
+
+# The records are written even when runs fail, and make then exits with
+# the records script's status.
+crossings: all
+	rm -rf build/sweeps/crossings && mkdir -p build/sweeps/crossings
+	date -u +%s > build/sweeps/crossings/started
+	$(MAKE) -j$(SWEEP_JOBS) $(CROSSING_RUNS:%=build/sweeps/crossings/%.rc)
+	$(PYTHON) sweeps/records.py crossings build/sweeps/crossings doc/records/crossings.md \
+	  $(CROSSING_RUNS) --command "make crossings"
+
+headroom: all build/sweeps/headroom.spice
+	rm -rf build/sweeps/headroom && mkdir -p build/sweeps/headroom
+	date -u +%s > build/sweeps/headroom/started
+	$(MAKE) -j$(SWEEP_JOBS) $(HEADROOM_RUNS:%=build/sweeps/headroom/%.rc)
+	$(PYTHON) sweeps/records.py headroom build/sweeps/headroom doc/records/headroom.md \
+	  $(SWEEP_CORNERS) --command "make headroom"
+
+# signoff runs the samples of one sim two at a time, so the sims go one by one.
+mismatch: all
+	rm -rf build/sweeps/mismatch && mkdir -p build/sweeps/mismatch
+	date -u +%s > build/sweeps/mismatch/started
+	$(MAKE) -j1 $(MISMATCH_RUNS:%=build/sweeps/mismatch/%.rc)
+	$(PYTHON) sweeps/records.py mismatch build/sweeps/mismatch doc/records/mismatch.md \
+	  $(MISMATCH_RUNS) --samples $(SAMPLES) \
+	  --command "make mismatch SAMPLES=$(SAMPLES) MISMATCH_CORNERS='$(MISMATCH_CORNERS)'"
+
+build/sweeps/headroom.spice: build/xschem/ota.spice bench/loop.spice sweeps/headroom_deck.py
+	$(PYTHON) sweeps/headroom_deck.py $< bench/loop.spice $@
+
+build/sweeps/crossings/%.rc:
+	$(SIGNOFF) sim $(SWEEP_CONFIG) $(RUN_BENCH) --corner $(RUN_CORNER) -j 1 \
+	  --out build/sweeps/crossings/$* > build/sweeps/crossings/$*.log 2>&1; echo $$? > $@
+
+build/sweeps/headroom/%.rc:
+	$(SIGNOFF) sim $(SWEEP_CONFIG) $(RUN_BENCH) --corner $(RUN_CORNER) -j 1 --schematic \
+	  --out build/sweeps/headroom/$* > build/sweeps/headroom/$*.log 2>&1; echo $$? > $@
+
+build/sweeps/mismatch/%.rc:
+	$(SIGNOFF) sim signoff/twiller.toml $(RUN_BENCH) --corner $(RUN_CORNER) --samples $(SAMPLES) \
+	  -j $(SWEEP_JOBS) --out build/sweeps/mismatch/$* > build/sweeps/mismatch/$*.log 2>&1; echo $$? > $@
 
 clean:
 	rm -rf build
