@@ -4,8 +4,8 @@
 * The loop bench as it stands, with the loads of layout_estimate.spice
 * ---------------------------------------------------------------------------
 
-* ngspice reads the included deck's title as a comment and ignores its .end,
-* so the loop deck is taken whole.
+* The loop deck's title line starts with '*', and ngspice ignores the .end of
+* an included file, so the deck is taken whole and follows its changes.
 .include layout_estimate.spice
 .include loop.spice
 
