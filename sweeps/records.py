@@ -81,6 +81,11 @@ def log_figures(path):
     return figures
 
 
+def transient_fallback(path):
+    """True where ngspice's op failed and it fell back to a transient op, which can settle in another state."""
+    return Path(path).exists() and "Transient op started" in Path(path).read_text(errors="replace")
+
+
 def run_seed(folder):
     """The seed of a sample's mismatch, or None for a run with mismatch switched off."""
     deck = (Path(folder) / "run.sp").read_text()
@@ -110,6 +115,7 @@ def read_run(folder, run, bench, corner, label=None):
     except ValueError as error:
         result["failure"] = f"unreadable output: {error}"
         return result
+    result["fallback"] = transient_fallback(Path(folder) / run / "spec" / bench / corner / "run.log")
     missed = [row for row in result["rows"] if not row_passed(row)]
     if result["figures"] is None:
         result["failure"] = f"no figures printed (exit {exit_code})"
@@ -204,6 +210,14 @@ def crossings_record(folder, runs, command):
                          " ".join(result["other"][-2:]) or "none"] for result in failed])
     else:
         lines += ["Every run finished.", ""]
+
+    fallback = [f"{result['bench']} at {result['corner']}" for result in results if result.get("fallback")]
+    lines += ["## 5 Operating points", ""]
+    if fallback:
+        lines += ["In the runs below the operating point did not converge, and ngspice fell back to a transient "
+                  "op, which can settle in another state: " + ", ".join(fallback) + ".", ""]
+    else:
+        lines += ["Every operating point converged without the transient fallback.", ""]
     return "\n".join(lines), [f"{result['bench']} at {result['corner']}: {result['failure']}" for result in failed]
 
 
@@ -244,6 +258,8 @@ def mismatch_runs(folder, run, bench, corner, samples, figure):
             entry["figures"] = log_figures(path / "run.log")
             if figure not in entry["figures"]:
                 entry["failure"] = f"no {figure} in the log"
+            elif transient_fallback(path / "run.log"):
+                entry["note"] = "op by transient fallback"
         found.append(entry)
     extra = sorted(set(folders) - set(range(1, samples + 1)))
     if extra:
@@ -268,10 +284,9 @@ def mismatch_record(folder, runs, samples, command):
         lines += [f"## {number} {bench} at {corner}", "", f"Each sample of {bench} at {corner} is listed below.", ""]
         body = []
         for entry in entries:
-            cells = [entry["figures"].get(name, "") for name in names]
-            body.append([entry["sample"], entry["seed"] or "no mismatch"] + [f"{cell:.4g}" if cell != "" else "failed"
-                                                                  for cell in cells]
-                        + [entry["failure"] or "ran"])
+            cells = [f"{entry['figures'][name]:.4g}" if name in entry["figures"] else "failed" for name in names]
+            seed = entry["seed"] or "no mismatch"
+            body.append([entry["sample"], seed] + cells + [entry["failure"] or entry.get("note", "ran")])
         lines += table(["sample", "seed"] + names + ["run"], body)
         judged = [f"{row['name']}: {verdict(row)}, {row['text']}" for row in printed["rows"]]
         lines += [f"signoff judged: {'; '.join(judged) if judged else 'no row'}.", ""]
@@ -319,8 +334,8 @@ def operating_point(log_path, figures, tolerance=0.05):
     A loop that collapsed puts out near a rail, far beyond the tolerance."""
     if "op_out" not in figures or "op_ref" not in figures:
         return None, "no op_out or op_ref in the log"
-    fallback = "Transient op started" in Path(log_path).read_text(errors="replace")
-    point = {"out": figures["op_out"], "ref": figures["op_ref"], "way": "transient op" if fallback else "op"}
+    way = "transient op" if transient_fallback(log_path) else "op"
+    point = {"out": figures["op_out"], "ref": figures["op_ref"], "way": way}
     if abs(point["out"] - point["ref"]) > tolerance:
         return point, f"out is {point['out']:.3f} V against ref {point['ref']:.3f} V, not the working state"
     return point, None

@@ -193,3 +193,18 @@ def test_garbled_exit_code_fails(tmp_path):
     (tmp_path / "loop.ss_lo.log").write_text((SWEEPS / "crossings" / "loop.ss_lo.log").read_text())
     (tmp_path / "loop.ss_lo.rc").write_text("killed\n")
     assert "unreadable" in records.read_run(tmp_path, "loop.ss_lo", "loop", "ss_lo")["failure"]
+
+
+# ---- transient fallback of the operating point ------------------------
+def test_crossings_record_names_runs_whose_op_fell_back():
+    text, _ = records.crossings_record(SWEEPS / "crossings", ["loop.ss_lo", "loop_estimate.ss_cold"], "make")
+    assert "fell back to a transient op, which can settle in another state: loop_estimate at ss_cold." in text
+
+
+def test_sample_whose_op_fell_back_is_noted(tmp_path):
+    sample = tmp_path / "offset.tt" / "spec" / "offset" / "tt_sample_1"
+    sample.mkdir(parents=True)
+    (sample / "run.sp").write_text(".param MC_MM_SWITCH=1\n.option seed=1\n")
+    (sample / "run.log").write_text("Note: Transient op started\nvos_mv = 1.5\n")
+    entry = records.mismatch_runs(tmp_path, "offset.tt", "offset", "tt", 1, "vos_mv")[0]
+    assert entry["failure"] is None and entry["note"] == "op by transient fallback"
