@@ -411,7 +411,9 @@ def headroom_record(folder, corners, netlist, exception_file, command):
     grouped = {}
     for device, reason in reasons.items():
         grouped.setdefault(reason, []).append(device)
-    lines += table(["devices", "reason"], [[", ".join(names), reason] for reason, names in grouped.items()])
+    entries = tomllib.loads(Path(exception_file).read_text())["exception"]
+    lines += table(["devices", "count", "reason"], [[", ".join(entry["devices"]), len(grouped[entry["reason"]]),
+                                                     entry["reason"]] for entry in entries])
     lines += ["## 4 Every device", "", "Vds less Vdsat in mV of every device at each corner is listed below.", ""]
     lines += table(["device", "type"] + list(corners) + ["note"], rows)
     return "\n".join(lines), failed + [f"{path} below the margin" for path in flagged]
