@@ -147,7 +147,8 @@ def tree_state():
 
 def header(title, design, command, started):
     now = datetime.datetime.now(datetime.timezone.utc)
-    took = f", and the runs took {(now.timestamp() - started) / 60:.0f} minutes" if started else ""
+    minutes = round((now.timestamp() - started) / 60) if started else None
+    took = f", and the runs took {minutes} minute{'' if minutes == 1 else 's'}" if started else ""
     return [f"# {title}", "", design, "",
             f"The record was made by `{command}` on {now:%Y-%m-%d} at {now:%H:%M} UTC from {tree_state()} "
             f"of the project{took}. Every figure is as signoff printed it or as ngspice wrote it in the "
