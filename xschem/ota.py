@@ -38,14 +38,14 @@ first = [
     ("nl", "M1B", 20, 1, "fold_left", "inn", "tail", "vss", "matches M1A", 1),
     ("p", "MTL", 160, 6, "fold_left", "pbias", "vdd", "vdd", "33 uA, so the branch keeps 3 uA at ss_cold with inn high", 1),
     ("p", "MTR", 160, 6, "fold_right", "pbias", "vdd", "vdd", "matches MTL", 1),
-    ("p", "MCL", 16, 1, "mirror_gate", "pcascode", "fold_left", "vdd", "wide for a low Vsg, so MTL keeps its headroom", 1),
-    ("p", "MCR", 16, 1, "v1", "pcascode", "fold_right", "vdd", "matches MCL, also passes the Cc current to V1", 1),
+    ("p", "MCL", 16, 0.5, "mirror_gate", "pcascode", "fold_left", "vdd", "short and wide for a low Vsg, so MTL keeps its headroom", 1),
+    ("p", "MCR", 16, 0.5, "v1", "pcascode", "fold_right", "vdd", "matches MCL, also passes the Cc current to V1", 1),
     ("n", "MNCL", 2, 1, "mirror_gate", "ncascode", "mirror_left", "vss", "wide-swing mirror cascode", 1),
     ("n", "MNL", 8, 4, "mirror_left", "mirror_gate", "vss", "vss", "mirror, W/L=2 for a low Vdsat, 32 um2 for matching", 1),
     ("n", "MNCR", 2, 1, "v1", "ncascode", "mirror_right", "vss", "matches MNCL", 1),
     ("n", "MNR", 8, 4, "mirror_right", "mirror_gate", "vss", "vss", "matches MNL", 1),
     ("n", "MRP", 40, 1, "replica", "buffer_gate", "replica_source", "vss", "replica of MG1 so buffer current cancels", 5),
-    ("n", "MRPC", 20, 0.5, "fold_left", "buffer_cascode", "replica", "vss", "replica of MGC1", 1),
+    ("n", "MRPC", 30, 0.5, "fold_left", "buffer_cascode", "replica", "vss", "replica of MGC1", 1),
     ("n", "MRPS", 15, 6, "replica_source", "ibias", "vss", "vss", "5 fingers of the vc sink unit", 5),
 ]
 for index, (kind, name, w, l, d, g, s, b, note, nf) in enumerate(first):
@@ -55,9 +55,9 @@ for index, (kind, name, w, l, d, g, s, b, note, nf) in enumerate(first):
 sheet.title("common-gate buffers and compensation", 2200, -400)
 buffers = [
     ("n", "MG1", 40, 1, "buffer1", "buffer_gate", "vc", "vss", "gmc1 into V1 through MCR, share k = 5/13", 5),
-    ("n", "MGC1", 20, 0.5, "fold_right", "buffer_cascode", "buffer1", "vss", "cascode keeps V2 off vc", 1),
+    ("n", "MGC1", 30, 0.5, "fold_right", "buffer_cascode", "buffer1", "vss", "cascode keeps V2 off vc; wide, so MG1 keeps 50 mV at ff_hot", 1),
     ("n", "MG2", 64, 1, "buffer2", "buffer_gate", "vc", "vss", "gmc2 into V2 through MP2C", 8),
-    ("n", "MGC2", 32, 0.5, "stage2_fold", "buffer_cascode", "buffer2", "vss", "cascode keeps V2 off vc", 1),
+    ("n", "MGC2", 48, 0.5, "stage2_fold", "buffer_cascode", "buffer2", "vss", "cascode keeps V2 off vc", 1),
     ("n", "MGS", 39, 6, "vc", "ibias", "vss", "vss", "39 uA in 13 equal fingers; gmc/Cc sets the inner-loop pole", 13),
 ]
 for index, (kind, name, w, l, d, g, s, b, note, nf) in enumerate(buffers):
@@ -75,7 +75,7 @@ second = [
     ("p", "MP2D", 30, 2, "stage2_gate", "stage2_gate", "vdd", "vdd", "turns the stage non-inverting; wide for MP2O headroom"),
     ("p", "MP2O", 30, 2, "stage2_fold", "stage2_gate", "vdd", "vdd", "1:1 copy of M2"),
     ("p", "MP2I", 64, 2, "stage2_fold", "pbias", "vdd", "vdd", "40 uA, covers MG2 and MFP alone at ss_cold"),
-    ("p", "MP2C", 48, 1, "v2", "pcascode", "stage2_fold", "vdd", "output cascode and buffer path to V2, low Vsg"),
+    ("p", "MP2C", 48, 0.5, "v2", "pcascode", "stage2_fold", "vdd", "output cascode and buffer path to V2; short for a low Vsg, so MP2I keeps its headroom"),
     ("n", "MS2C", 4, 1, "v2", "ncascode", "sink2", "vss", "cascode for gain at V2"),
     ("n", "MS2", 8.8, 2, "sink2", "ibias", "vss", "vss", "22 uA sink at V2, M2 keeps 8 uA at tt"),
     ("n", "MFT", 2, 2, "ff_tail", "ibias", "vss", "vss", "5 uA tail, gmf1 about 1.2 gm1 k2/k1"),
