@@ -7,7 +7,7 @@ The plan was reviewed twice before and during the first transistor build. Each f
 1 Findings
 ==========
 
-The first review found the cases DR-1 to DR-12. The second review found R2-1 to R2-5.
+The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, and the review of the first cut R3-1 to R3-5.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,28 @@ The first review found the cases DR-1 to DR-12. The second review found R2-1 to 
      - rows met on the wrong netlist
      - Not built. The layout of ota and its configuration of kind analog come with the layout, and the item is listed as open.
      - none yet
+   * - R3-1
+     - At ff, 1.62 V, 105 C and at ss, -40 C with low passives the phase margin was 56 to 57 degrees on the schematic and 55 degrees with an estimate of layout capacitance. The gain margin was 4.9 dB at ss_cold, on a resonant peak of the inner loop through Cc, MG2 and the output stage.
+     - breaks phase_margin after extraction
+     - Co2 (1 pF) returns through RD (60 kOhm of res_high_po), the buffer sink carries 39 uA instead of 26 uA, and the feed-forward pair is folded into stage2_fold. Cc has its bottom plate on out. By signoff sim on commit e41dfb5 the phase margin is 74.8, 77.4 and 68.0 degrees and the gain margin 28.1, 17.9 and 27.9 dB at tt, ss_cold and ff_hot. make crossings gives 71.7 to 75.8 degrees and 14.0 to 29.8 dB at the four crossings, and 67.1 to 77.2 degrees and 12.1 to 27.0 dB with the estimate at all seven corners.
+     - loop bench rows gain_margin (10 dB) and phase_margin_1v62 at every corner; make crossings (doc/records/crossings.md)
+   * - R3-2
+     - At ss_cold the feed-forward pair's MFN had 39 mV of Vds against 40 mV of Vdsat, and MS2 and MB8 were in triode.
+     - phase margin rests on an unstable bias point
+     - The feed-forward pair drains into stage2_fold and keeps about 1 V of Vds. The cascode bias was resized for 1.62 V (design notes 1.11 and 1.12). make headroom finds no device below 50 mV at the corners and crossings but the three named exceptions (MB4, MB8 and the bit 6 cascode, which sit between 32 and 45 mV at one crossing each).
+     - make headroom (doc/records/headroom.md)
+   * - R3-3
+     - The trim range was +23.9 and -24.1 mV at tt and 22.7 mV at ff_hot, so cal_neg failed for parts below about -7 mV of untrimmed offset, and the MSB carry was not monotonic at ss_cold.
+     - breaks function and the calibration rows for some parts
+     - Each bit's cascode grows with its weight and MDR is 1.0/13. The trim bench gives 38.9 mV at tt and 32.2 to 45.8 mV at the crossings, with carries of 0.87 to 1.07 LSB. The range is set by the 6.4 mV untrimmed sigma at ss_cold (design note 1.14), which grew from 4.2 mV with the headroom fixes (design note 1.13).
+     - trim bench rows trim_range, trim_carry_min and trim_carry_max at every corner; make mismatch (doc/records/mismatch.md)
+   * - R3-4
+     - After power-up at ss_cold the output rang for about 6 us near 2.5 MHz, close to the first decision at 18 us.
+     - risk to function
+     - The damped complex pair (R3-1) settles faster. The start-up bench prints out_settle_us from rest and from out held at vdd and at vss, 5.7 to 7.4 us at the crossings in make crossings.
+     - startup bench row out_settle (16 us) at every corner
+   * - R3-5
+     - A collapsed state with out at vdd and the fold nodes near 0.33 V had no known cause.
+     - possible second operating state
+     - Two causes were found (design note 1.9). The inductor break of the loop bench let a transient operating point hold sense low, and the bench now injects in series. In the circuit, the fold node had 0.4 uA to spare at ss_cold with inn high, and one of 30 mismatch samples converged there. MTL, MTR and MP2I were widened. The offset bench's 30 samples at ss_cold in make mismatch all start near 0.9 V, and so did an operating-point run of the rejection deck over the same 30 seeds at ss_cold and ss_lo, made outside the project's benches. A block deck of the OTA with an ideal 7 uA ramp, from rest and with out preset at vdd and at vss, also not kept in the project, settled at 0.900 V at tt, ss_cold and ss_lo on both the first cut and this design, so the state of the first block run was not reproduced.
+     - startup bench from out held at vdd and at vss at every corner; make mismatch

@@ -42,7 +42,7 @@ At ss_cold a block run of the OTA with an ideal 7 uA bias ramp and inn tied to o
 
 Two causes were found. The first is in the loop bench. With a 1 GH break between out and sense, ngspice fell back to a transient operating point in which the 1 F coupling capacitor held sense near 0.34 V while out went to vdd, so the amplifier simply answered an input below inp. The bench now injects its test signal in series between out and sense (section 2.4).
 
-The second is in the circuit. PMOS-derived currents fall to 0.5 to 0.6 of their tt value at ss_cold while NMOS sinks fall to 0.7, because the mirrors use different lengths from their references. The fold node then fed the replica sink, the trim DAC and, with inn high, the whole tail, with 0.4 uA to spare. Over 30 mismatch samples at ss_cold one sample's operating point converged with out at vdd, M1B in triode and fold_left, tail and the replica node at 0.37 V. MTL and MTR now give 33 uA at tt (3 uA of branch current at ss_cold with inn high), and MP2I alone covers MG2 and MFP at ss_cold. The same 30 samples and 30 at ss_lo all converge at 0.9 V.
+The second is in the circuit. PMOS-derived currents fall to 0.5 to 0.6 of their tt value at ss_cold while NMOS sinks fall to 0.7, because the mirrors use different lengths from their references. The fold node then fed the replica sink, the trim DAC and, with inn high, the whole tail, with 0.4 uA to spare. Over 30 mismatch samples at ss_cold one sample's operating point converged with out at vdd, M1B in triode and fold_left, tail and the replica node at 0.37 V. MTL and MTR now give 33 uA at tt (3 uA of branch current at ss_cold with inn high), and MP2I alone covers MG2 and MFP at ss_cold. The same 30 seeds at ss_cold and at ss_lo now all converge at 0.9 V in an operating-point run of the rejection deck, which is not kept as a bench, and the offset bench covers ss_cold in make mismatch. A block deck of the OTA alone with an ideal bias ramp, from rest and with out preset at either rail, did not reproduce the first block run's state on either circuit.
 
 ### 1.10 Gain margin of 5 dB at the complex pair
 
@@ -84,7 +84,7 @@ The loop bench broke the loop with 1 GH and fed the test signal through 1 F. Wit
 
 ### 2.5 Operating point of the trim DAC
 
-With the cascodes scaled, Newton's method failed at tt as well, and only the transient fallback found the operating point. The DAC units carry about 15 nA. The configuration sets rshunt to 1 TOhm, which adds 1 pA at 1 V, and every operating point now converges directly.
+With the cascodes scaled, Newton's method failed at tt as well, and only the transient fallback found the operating point. The DAC units carry about 15 nA. The configuration sets rshunt to 1 TOhm, which adds 1 pA at 1 V. The headroom runs then converged directly at all seven corners, while some mismatch samples at ss_cold still need the transient fallback, which lands on the working state.
 
 ## 3 Bias
 
