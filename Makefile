@@ -5,18 +5,20 @@
 CELLS      := bias ota cal_switch latch
 SHEETS     := bias ota trim_dac cal_switch latch
 XSCHEM     ?= xschem
+MAGIC      ?= magic
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF    ?= signoff
 PYTHON     ?= python3
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_RUN := $(XSCHEM) -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlists schematics sim test tools clean
-all: netlists rtl
+.PHONY: all netlists schematics layout plots sim test tools clean
+all: netlists rtl layout
 
 include rtl/build.mk
 
 # ---- tools -----------------------------------------------------------
-REQUIRED := $(XSCHEM) ngspice $(IVERILOG) $(SIGNOFF) $(PYTHON)
+REQUIRED := $(XSCHEM) ngspice $(IVERILOG) $(SIGNOFF) $(PYTHON) $(MAGIC)
 tools:
 	@for tool in $(REQUIRED); do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is missing; run .ci/run or install it"; exit 1; }; \
@@ -37,6 +39,24 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM_RUN) -o build/xschem $<
 	@test -s $@ || { echo "make: xschem wrote no netlist for $<"; exit 1; }
+
+# ---- layout ----------------------------------------------------------
+# Magic draws the ota with the kit's device generators; its log is kept
+# beside the GDS because Magic exits 0 after a Tcl error.
+MAGIC_RUN := $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC_RUN) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
+	@grep -q '^ota: ' build/layout/ota.log && test -s $@ || { tail -20 build/layout/ota.log; echo "make: Magic did not draw ota"; exit 1; }
+
+plots: doc/ota_layout.png
+
+doc/ota_layout.png: build/layout/ota.gds layout/plot.py
+	$(KLAYOUT_PY) layout/plot.py build/layout/ota.gds $@
 
 # ---- whole circuit at tt ---------------------------------------------
 sim: all

@@ -107,9 +107,4 @@ sheet.instance("trim_dac", "XDAC", 5540, 300,
                ["vdd", "vss", "dac_ref", "ncascode", "fold_left", "fold_right", *(f"trim{bit}" for bit in reversed(range(7)))])
 sheet.text("A higher code sinks more from fold_left and lowers out.", 5540, 420)
 
-# ---- wire loads --------------------------------------------------------
-sheet.title("estimated wire loads", 5500, 600)
-for index, net in enumerate(("v1", "v2", "vc", "fold_left", "fold_right", "stage2_fold", "pgate", "mirror_gate")):
-    sheet.wire_load(f"CW{index}", 5540 + 120 * index, 750, "5f", net)
-
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else ".")
