@@ -112,9 +112,10 @@ set rows {
 # Geometry, um
 # ======================================================================
 set device_gap    0.6
+set passive_gap   2.0
 set track_pitch   0.6
 set track_width   0.32
-set channel_edge  1.0
+set channel_edge  1.6
 set spine_pitch   1.0
 set spine_width   0.4
 set spine_margin  3.0
@@ -151,7 +152,7 @@ proc via2_at {x y} {
     square via2 $x $y 0.28
 }
 proc via3_at {x y} {
-    square m3 $x $y 0.42
+    square m3 $x $y 0.5
     square m4 $x $y 0.44
     square via3 $x $y 0.32
 }
@@ -541,7 +542,8 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
             lset well 3 [expr {max([lindex $well 3], $bottom + $y2 - $y1)}]
         }
         lappend placed_row [list $origin_x $origin_y $terminals]
-        set x [expr {$x + $x2 - $x1 + $device_gap}]
+        set gap [expr {[string match *cap_mim* $def] || [string match *res_high* $def] ? $passive_gap : $device_gap}]
+        set x [expr {$x + $x2 - $x1 + $gap}]
     }
     if {$well ne ""} { rect nwell {*}$well }
     set right_edge [expr {max($right_edge, $x)}]
