@@ -12,8 +12,8 @@ PYTHON     ?= python3
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_RUN := $(XSCHEM) -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlists schematics layout plots sim test tools clean
-all: netlists rtl layout
+.PHONY: all netlists subckts schematics layout plots sim test tools clean
+all: netlists subckts rtl layout
 
 include rtl/build.mk
 
@@ -39,6 +39,18 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM_RUN) -o build/xschem $<
 	@test -s $@ || { echo "make: xschem wrote no netlist for $<"; exit 1; }
+
+# ---- subcircuit netlists ---------------------------------------------
+# The decks of signoff/ota.toml include bias, cal_switch and latch
+# themselves, so their top-level netlists are turned into subcircuits.
+SUBCKTS := $(filter-out build/subckt/ota.spice,$(CELLS:%=build/subckt/%.spice))
+
+subckts: $(SUBCKTS)
+
+build/subckt/%.spice: build/xschem/%.spice
+	@mkdir -p build/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
+	@grep -q '^\.ends' $@ || { echo "make: no subcircuit in $<"; exit 1; }
 
 # ---- layout ----------------------------------------------------------
 # Magic draws the ota with the kit's device generators; its log is kept

@@ -49,8 +49,8 @@ set devices {
     MS2C   n   4     1     1  1  v2             ncascode       sink2
     MS2    n   4.6   2     1  1  sink2          ibias          vss
     MFT    n   2.4   2     1  1  ff_tail        ibias          vss
-    MFP    nl  20    1     1  1  vdd            inp            ff_tail
-    MFN    nl  20    1     1  1  ff_gate        inn            ff_tail
+    MFP    nl  20    1     4  1  vdd            inp            ff_tail
+    MFN    nl  20    1     4  1  ff_gate        inn            ff_tail
     MFD    p   4     2     1  1  ff_gate        ff_gate        vdd
     MFO    p   4     2     1  1  v2             ff_gate        vdd
     MON    n   30    0.5   3  1  out            v2             vss
@@ -92,8 +92,9 @@ set ports {vdd vss inp inn out ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0}
 # Placement
 # ======================================================================
 # Rows from top to bottom. A name places the next unit of that device;
-# dummy:NAME places a tied-off copy of its unit. The DAC array and the
-# passives are appended below.
+# dummy:NAME places a tied-off copy of its unit. Brackets in consecutive
+# rows enclose one guard ring. The DAC array and the passives are
+# appended below.
 
 set rows {
     {MB3 MB5 MB6 MB8 MB11 MQP MP2D MP2O MDR MDRC MFD MFO}
@@ -101,8 +102,8 @@ set rows {
     {MCL MCR MP2I MP2C MOP MOP}
     {DACP}
     {DACN}
-    {dummy:M1A M1A M1B M1B M1A dummy:M1A dummy:MFP MFP}
-    {dummy:M1A M1B M1A M1A M1B dummy:M1A dummy:MFN MFN}
+    {[ dummy:M1A M1A M1B M1B M1A dummy:M1A ] dummy:MFP MFP}
+    {[ dummy:M1A M1B M1A M1A M1B dummy:M1A ] dummy:MFN MFN}
     {dummy:MNL MNL MNR MNR MNL dummy:MNL MNCL MNCR MT MFT MB1 MB2 MB4 MB7 MB9 MB10 MB12 MQN M2 MS2 MS2C}
     {dummy:MGS MGS MGS MRPS MGS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS dummy:MGS}
     {MG1 MG2 MRP MGC1 MGC2 MRPC MON}
@@ -120,6 +121,8 @@ set spine_pitch   1.0
 set spine_width   0.4
 set spine_margin  3.0
 set drop_width    0.23
+set guard_margin  0.6
+set guard_clearance 1.6
 
 set grid 200.0
 proc iu {value} { return [expr {int(round($value * $::grid))}] }
@@ -246,6 +249,7 @@ set dac_rows {}
 for {set row -1} {$row <= $side} {incr row} {
     set tokens {}
     for {set column -1} {$column <= $side} {incr column} {
+        if {$column == -1} { lappend tokens \[ }
         if {$row < 0 || $column < 0 || $row == $side || $column == $side} {
             lappend tokens dummy:DACUNIT
             continue
@@ -257,6 +261,7 @@ for {set row -1} {$row <= $side} {incr row} {
             default   { lappend tokens dac:$kind:dac_ref }
         }
     }
+    lappend tokens \]
     lappend dac_rows $tokens
 }
 
@@ -380,6 +385,10 @@ set dummy_count 0
 foreach row $all_rows {
     set items {}
     foreach token $row {
+        if {$token in {[ ]}} {
+            lappend items [list $token]
+            continue
+        }
         if {[string match cap:* $token]} {
             set name [string range $token 4 end]
             foreach {cap width length top bottom} $capacitors {
@@ -446,6 +455,10 @@ foreach items $row_items {
     set cells {}
     foreach item $items {
         lassign $item name kind parameters spec
+        if {$name in {[ ]}} {
+            lappend cells [list $name]
+            continue
+        }
         lassign [device_cell $kind $parameters] cell outline ring
         switch [lindex $spec 0] {
             mos {
@@ -519,6 +532,7 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     set cells [lindex $row_cells $channel]
     set height 0.0
     foreach cell $cells {
+        if {[llength $cell] == 1} continue
         lassign [lindex $cell 2] x1 y1 x2 y2
         set height [expr {max($height, $y2 - $y1)}]
     }
@@ -526,7 +540,18 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     set x 0.0
     set well {}
     set placed_row {}
+    set guard($channel) {}
     foreach cell $cells {
+        if {[lindex $cell 0] eq "\["} {
+            set x [expr {$x + $guard_clearance}]
+            set guard($channel) [list $x $bottom]
+            continue
+        }
+        if {[lindex $cell 0] eq "\]"} {
+            lappend guard($channel) [expr {$x - $device_gap}] [expr {$bottom + $height}]
+            set x [expr {$x + $guard_clearance}]
+            continue
+        }
         lassign $cell name def outline terminals pfet ring
         lassign $outline x1 y1 x2 y2
         set origin_x [expr {$x - $x1}]
@@ -549,6 +574,48 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     set right_edge [expr {max($right_edge, $x)}]
     set row_placed($channel) $placed_row
     set y $bottom
+}
+
+# ======================================================================
+# Guard rings
+# ======================================================================
+# The kit's ring procedure draws a p+ tap ring with its own contacts and
+# local interconnect; a corner contact takes it to vss in the channel
+# above its first row.
+
+proc guard_ring {x1 y1 x2 y2} {
+    set parameters [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    box values [iu [expr {($x1 + $x2) / 2.0}]] [iu [expr {($y1 + $y2) / 2.0}]] \
+               [iu [expr {($x1 + $x2) / 2.0}]] [iu [expr {($y1 + $y2) / 2.0}]]
+    set snap_saved [snap]
+    snap internal
+    sky130::guard_ring $width $height $parameters
+    snap $snap_saved
+}
+
+set open ""
+for {set row 0} {$row <= $row_count} {incr row} {
+    set span [expr {$row < $row_count ? $guard($row) : {}}]
+    if {$span ne "" && $open eq ""} {
+        set open $row
+        set ring_box $span
+    } elseif {$span ne ""} {
+        lassign $ring_box x1 y1 x2 y2
+        lassign $span u1 v1 u2 v2
+        set ring_box [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
+    }
+    if {$span eq "" && $open ne ""} {
+        lassign $ring_box x1 y1 x2 y2
+        set x1 [expr {$x1 - $guard_margin}]
+        set y1 [expr {$y1 - $guard_margin}]
+        set x2 [expr {$x2 + $guard_margin}]
+        set y2 [expr {$y2 + $guard_margin}]
+        guard_ring $x1 $y1 $x2 $y2
+        lappend row_placed($open) [list 0 0 [list [list vss ring $x1 $y2 up]]]
+        set open ""
+    }
 }
 
 # ======================================================================
