@@ -112,16 +112,16 @@ set rows {
 # ======================================================================
 # Geometry, um
 # ======================================================================
-set device_gap    0.6
-set passive_gap   2.0
-set track_pitch   0.6
-set track_width   0.32
-set channel_edge  1.6
-set spine_pitch   1.0
-set spine_width   0.4
-set spine_margin  3.0
-set drop_width    0.23
-set guard_margin  0.6
+set device_gap      0.6
+set passive_gap     2.0
+set track_pitch     0.6
+set track_width     0.32
+set channel_edge    1.6
+set spine_pitch     1.0
+set spine_width     0.4
+set spine_margin    3.0
+set drop_width      0.23
+set guard_margin    0.6
 set guard_clearance 1.6
 
 set grid 200.0
