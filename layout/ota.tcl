@@ -61,7 +61,8 @@ set devices {
     MDRC   p   0.42  1     1  1  dac_ref        pcascode       dac_cascode
 }
 
-# Trim DAC, one line per role; {b} is the bit
+# Trim DAC, one line per role; {b} is the bit, and W, L and fingers may
+# be expressions of it
 set dac_devices {
     MIP{b}a  p   0.84  0.15  1  1  trim_n{b}  trim{b}    vdd
     MIN{b}a  n   0.42  0.15  1  1  trim_n{b}  trim{b}    vss
@@ -176,7 +177,8 @@ for {set bit 0} {$bit < $dac_bits} {incr bit} {
     foreach {name model width length fingers units drain gate source} $dac_devices {
         set map [list "{b}" $bit]
         set name [string map $map $name]
-        set size($name) [list $model [expr [string map $map $width]] $length $fingers $units]
+        set size($name) [list $model [expr [string map $map $width]] [expr [string map $map $length]] \
+                             [expr [string map $map $fingers]] $units]
         set nets($name) [list [string map $map $drain] [string map $map $gate] [string map $map $source]]
         set placed($name) 0
     }
