@@ -12,7 +12,7 @@
 set devices {
     MB1    n   4     2     1  1  ibias          ibias          vss
     MB2    n   2     2     1  1  pbias          ibias          vss
-    MB3    p   8     2     2  1  pbias          pbias          vdd
+    MB3    p   8     2     1  1  pbias          pbias          vdd
     MB4    n   1     2     1  1  pcascode       ibias          vss
     MB5    p   0.5   4     1  1  pcascode       pcascode       vdd
     MB6    p   2     2     1  1  ncascode       pbias          vdd
@@ -27,8 +27,8 @@ set devices {
     M1B    nl  20    1     1  4  fold_left      inn            tail
     MTL    p   84    6     2  4  fold_left      pbias          vdd
     MTR    p   84    6     2  4  fold_right     pbias          vdd
-    MCL    p   8     1     2  1  mirror_gate    pcascode       fold_left
-    MCR    p   8     1     2  1  v1             pcascode       fold_right
+    MCL    p   8     1     1  1  mirror_gate    pcascode       fold_left
+    MCR    p   8     1     1  1  v1             pcascode       fold_right
     MNCL   n   2     1     1  1  mirror_gate    ncascode       mirror_left
     MNL    n   2     4     1  2  mirror_left    mirror_gate    vss
     MNCR   n   2     1     1  1  v1             ncascode       mirror_right
@@ -42,15 +42,15 @@ set devices {
     MGC2   n   32    0.5   4  1  stage2_fold    buffer_cascode buffer2
     MGS    n   26    6     1  13 vc             ibias          vss
     M2     n   6     2     1  1  stage2_gate    v1             vss
-    MP2D   p   10    2     2  1  stage2_gate    stage2_gate    vdd
-    MP2O   p   10    2     2  1  stage2_fold    stage2_gate    vdd
+    MP2D   p   10    2     1  1  stage2_gate    stage2_gate    vdd
+    MP2O   p   10    2     1  1  stage2_fold    stage2_gate    vdd
     MP2I   p   32    2     4  1  stage2_fold    pbias          vdd
     MP2C   p   16    1     2  1  v2             pcascode       stage2_fold
     MS2C   n   4     1     1  1  v2             ncascode       sink2
     MS2    n   4.6   2     1  1  sink2          ibias          vss
     MFT    n   2.4   2     1  1  ff_tail        ibias          vss
-    MFP    nl  20    1     4  1  vdd            inp            ff_tail
-    MFN    nl  20    1     4  1  ff_gate        inn            ff_tail
+    MFP    nl  20    1     2  1  vdd            inp            ff_tail
+    MFN    nl  20    1     2  1  ff_gate        inn            ff_tail
     MFD    p   4     2     1  1  ff_gate        ff_gate        vdd
     MFO    p   4     2     1  1  v2             ff_gate        vdd
     MON    n   30    0.5   3  1  out            v2             vss
