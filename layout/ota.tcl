@@ -304,7 +304,7 @@ proc device_cell {kind parameters} {
     set key "$kind $parameters"
     if {![info exists generated($key)]} {
         box values 0 0 0 0
-        set instance [magic::gencell sky130::$kind gen[incr instance_count] {*}$parameters]
+        magic::gencell sky130::$kind gen[incr instance_count] {*}$parameters
         set cell [instance list celldef gen$instance_count]
         select cell gen$instance_count
         delete
@@ -339,7 +339,14 @@ proc mos_kind {model} {
 # A terminal is {net layer x y direction}: up terminals rise to the
 # channel above their row, down terminals fall to the channel below.
 
+# Positions follow sky130::mos_draw: strips at a pitch of L + 0.29 with a
+# drain first, gate contacts under the diffusion, ring from FIXED_BBOX.
+# Under L = 0.26 the generator alternates gate contacts, which the single
+# strap below cannot reach.
 proc mos_terminals {model width length fingers ring drain gate source body} {
+    if {$fingers > 1 && $length < 0.26} {
+        error "fingers of L = $length alternate their gate contacts; draw them as units"
+    }
     set gate_to_contact [expr {$model eq "p" ? 0.32 : 0.275}]
     set centre [expr {($gate_to_contact + 0.035) / 2.0}]
     set pitch [expr {$length + 0.29}]
@@ -358,7 +365,9 @@ proc mos_terminals {model width length fingers ring drain gate source body} {
     return $terminals
 }
 
+# a snake of odd length ends top right and bottom left
 proc res_terminals {length segments ring end_a end_b body} {
+    if {$segments % 2 == 0} { error "res_high_po needs an odd segment count" }
     set pitch 0.83
     set half [expr {($segments - 1) / 2.0}]
     set y [expr {$length / 2.0 - 1.08}]
@@ -368,6 +377,7 @@ proc res_terminals {length segments ring end_a end_b body} {
         [list $body ring [lindex $ring 0] [lindex $ring 3] up]]
 }
 
+# top plate metal4 on the left, bottom plate strip on the right
 proc cap_terminals {width length top bottom} {
     set left [expr {-$width / 2.0 - 0.73}]
     set right [expr {$width / 2.0 - 0.73}]
@@ -572,6 +582,8 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
         set gap [expr {[string match *cap_mim* $def] || [string match *res_high* $def] ? $passive_gap : $device_gap}]
         set x [expr {$x + $x2 - $x1 + $gap}]
     }
+    # one well under the whole PMOS row, so no two wells sit closer than
+    # their spacing rule
     if {$well ne ""} { rect nwell {*}$well }
     set right_edge [expr {max($right_edge, $x)}]
     set row_placed($channel) $placed_row
