@@ -49,8 +49,8 @@ set devices {
     MS2C   n   4     1     1  1  v2             ncascode       sink2
     MS2    n   4.6   2     1  1  sink2          ibias          vss
     MFT    n   2.4   2     1  1  ff_tail        ibias          vss
-    MFP    nl  20    1     2  1  vdd            inp            ff_tail
-    MFN    nl  20    1     2  1  ff_gate        inn            ff_tail
+    MFP    nl  20    1     4  1  vdd            inp            ff_tail
+    MFN    nl  20    1     4  1  ff_gate        inn            ff_tail
     MFD    p   4     2     1  1  ff_gate        ff_gate        vdd
     MFO    p   4     2     1  1  v2             ff_gate        vdd
     MON    n   30    0.5   3  1  out            v2             vss
