@@ -94,8 +94,8 @@ set ports {vdd vss inp inn out ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0}
 # ======================================================================
 # Rows from top to bottom. A name places the next unit of that device;
 # dummy:NAME places a tied-off copy of its unit. Brackets in consecutive
-# rows enclose one guard ring. The DAC array and the passives are
-# appended below.
+# rows enclose one guard ring. The passives follow, next to the output
+# stage, and the DAC array goes last.
 
 set rows {
     {MB3 MB5 MB6 MB8 MB11 MQP MP2D MP2O MDR MDRC MFD MFO}
@@ -282,11 +282,11 @@ foreach row $rows {
         default { lappend all_rows $row }
     }
 }
-foreach row $dac_rows { lappend all_rows $row }
 set passive_row {}
 foreach {name width length top bottom} $capacitors { lappend passive_row cap:$name }
 foreach {name width length segments end_a end_b} $resistors { lappend passive_row res:$name }
 lappend all_rows $passive_row
+foreach row $dac_rows { lappend all_rows $row }
 
 # ======================================================================
 # Cell generation
