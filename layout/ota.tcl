@@ -14,51 +14,49 @@ set devices {
     MB2    n   2     2     1  1  pbias          ibias          vss
     MB3    p   8     2     1  1  pbias          pbias          vdd
     MB4    n   1     2     1  1  pcascode       ibias          vss
-    MB5    p   0.5   4     1  1  pcascode       pcascode       vdd
+    MB5    p   1.6   4     1  1  pcascode       pcascode       vdd
     MB6    p   2     2     1  1  ncascode       pbias          vdd
-    MB7    n   0.5   4     1  1  ncascode       ncascode       vss
+    MB7    n   0.5   10    1  1  ncascode       ncascode       vss
     MB8    p   2     2     1  1  buffer_cascode pbias          vdd
-    MB9    n   1     2     1  1  buffer_cascode buffer_cascode buffer_stack
-    MB10   n   1     2     1  1  buffer_stack   buffer_stack   vss
+    MB9    n   8     2     1  1  buffer_cascode buffer_cascode buffer_stack
+    MB10   n   8     2     1  1  buffer_stack   buffer_stack   vss
     MB11   p   2     2     1  1  buffer_gate    pbias          vdd
-    MB12   n   0.5   4     1  1  buffer_gate    buffer_gate    vss
+    MB12   n   0.5   5     1  1  buffer_gate    buffer_gate    vss
     MT     n   1.2   2     1  1  tail           ibias          vss
     M1A    nl  20    1     1  4  fold_right     inp            tail
     M1B    nl  20    1     1  4  fold_left      inn            tail
-    MTL    p   84    6     2  4  fold_left      pbias          vdd
-    MTR    p   84    6     2  4  fold_right     pbias          vdd
-    MCL    p   8     1     1  1  mirror_gate    pcascode       fold_left
-    MCR    p   8     1     1  1  v1             pcascode       fold_right
+    MTL    p   160   6     2  4  fold_left      pbias          vdd
+    MTR    p   160   6     2  4  fold_right     pbias          vdd
+    MCL    p   16    0.5   2  1  mirror_gate    pcascode       fold_left
+    MCR    p   16    0.5   2  1  v1             pcascode       fold_right
     MNCL   n   2     1     1  1  mirror_gate    ncascode       mirror_left
-    MNL    n   2     4     1  2  mirror_left    mirror_gate    vss
+    MNL    n   8     4     1  2  mirror_left    mirror_gate    vss
     MNCR   n   2     1     1  1  v1             ncascode       mirror_right
-    MNR    n   2     4     1  2  mirror_right   mirror_gate    vss
+    MNR    n   8     4     1  2  mirror_right   mirror_gate    vss
     MRP    n   40    1     5  1  replica        buffer_gate    replica_source
-    MRPC   n   20    0.5   2  1  fold_left      buffer_cascode replica
-    MRPS   n   10    6     1  5  replica_source ibias          vss
+    MRPC   n   30    0.5   2  1  fold_left      buffer_cascode replica
+    MRPS   n   15    6     1  5  replica_source ibias          vss
     MG1    n   40    1     5  1  buffer1        buffer_gate    vc
-    MGC1   n   20    0.5   2  1  fold_right     buffer_cascode buffer1
+    MGC1   n   30    0.5   2  1  fold_right     buffer_cascode buffer1
     MG2    n   64    1     8  1  buffer2        buffer_gate    vc
-    MGC2   n   32    0.5   4  1  stage2_fold    buffer_cascode buffer2
-    MGS    n   26    6     1  13 vc             ibias          vss
+    MGC2   n   48    0.5   4  1  stage2_fold    buffer_cascode buffer2
+    MGS    n   39    6     1  13 vc             ibias          vss
     M2     n   6     2     1  1  stage2_gate    v1             vss
-    MP2D   p   10    2     1  1  stage2_gate    stage2_gate    vdd
-    MP2O   p   10    2     1  1  stage2_fold    stage2_gate    vdd
-    MP2I   p   32    2     4  1  stage2_fold    pbias          vdd
-    MP2C   p   16    1     2  1  v2             pcascode       stage2_fold
+    MP2D   p   30    2     2  1  stage2_gate    stage2_gate    vdd
+    MP2O   p   30    2     2  1  stage2_fold    stage2_gate    vdd
+    MP2I   p   64    2     4  1  stage2_fold    pbias          vdd
+    MP2C   p   48    0.5   4  1  v2             pcascode       stage2_fold
     MS2C   n   4     1     1  1  v2             ncascode       sink2
-    MS2    n   4.6   2     1  1  sink2          ibias          vss
-    MFT    n   2.4   2     1  1  ff_tail        ibias          vss
-    MFP    nl  20    1     4  1  vdd            inp            ff_tail
-    MFN    nl  20    1     4  1  ff_gate        inn            ff_tail
-    MFD    p   4     2     1  1  ff_gate        ff_gate        vdd
-    MFO    p   4     2     1  1  v2             ff_gate        vdd
+    MS2    n   8.8   2     1  1  sink2          ibias          vss
+    MFT    n   2     2     1  1  ff_tail        ibias          vss
+    MFP    nl  20    1     4  1  stage2_fold    inp            ff_tail
+    MFN    nl  20    1     4  1  vdd            inn            ff_tail
     MON    n   30    0.5   3  1  out            v2             vss
     MOP    p   100   0.5   5  2  out            pgate          vdd
     MQP    p   5     0.5   1  1  pgate_bias     pgate_bias     vdd
     MQN    n   2     2     1  1  pgate_bias     ibias          vss
-    MDR    p   0.42  13    1  1  dac_cascode    pbias          vdd
-    MDRC   p   0.42  1     1  1  dac_ref        pcascode       dac_cascode
+    MDR    p   1.0   13    1  1  dac_cascode    pbias          vdd
+    MDRC   p   2     1     1  1  dac_ref        pcascode       dac_cascode
 }
 
 # Trim DAC, one line per role; {b} is the bit, and W, L and fingers may
@@ -70,7 +68,7 @@ set dac_devices {
     MIN{b}b  n   0.42  0.15  1  1  trim_p{b}  trim_n{b}  vss
     MSL{b}   n   0.42  0.15  1  1  fold_left  trim_p{b}  sum{b}
     MSR{b}   n   0.42  0.15  1  1  fold_right trim_n{b}  sum{b}
-    MC{b}    n   0.42  1     1  1  sum{b}     ncascode   unit{b}
+    MC{b}    n   0.42*(1<<{b})  1  max(1,(1<<{b})/8)  1  sum{b}  ncascode  unit{b}
 }
 set dac_bits      7
 set dac_unit      {n 0.42 4}
@@ -78,13 +76,14 @@ set dac_reference 16
 
 # MIM top plate first, then bottom; res_high_po ends, then body
 set capacitors {
-    CC   48  48  out  vc
+    CC   48  48  vc   out
     CB   48  48  v2   pgate
     CO1  35  35  v1   vss
-    CO2  16  16  v2   vss
+    CO2  22  22  v2   damp
 }
 set resistors {
-    RB   0.35  215  5  pgate  pgate_bias
+    RB   0.35  215   5  pgate  pgate_bias
+    RD   0.35  64.5  5  damp   vss
 }
 
 set ports {vdd vss inp inn out ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0}
@@ -98,7 +97,7 @@ set ports {vdd vss inp inn out ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0}
 # stage, and the DAC array goes last.
 
 set rows {
-    {MB3 MB5 MB6 MB8 MB11 MQP MP2D MP2O MDR MDRC MFD MFO}
+    {MB3 MB5 MB6 MB8 MB11 MQP MP2D MP2O MDR MDRC}
     {dummy:MTL MTL MTR MTR MTL MTL MTR MTR MTL dummy:MTL}
     {MCL MCR MP2I MP2C MOP MOP}
     {DACP}

@@ -34,16 +34,16 @@ for index, (kind, name, w, l, d, g, s, note) in enumerate(rows):
 sheet.title("input pair and folded first stage", 1100, -400)
 first = [
     ("n", "MT", 1.2, 2, "tail", "ibias", "vss", "vss", "2.5 uA tail", 1),
-    ("nl", "M1A", 20, 1, "fold_right", "inp", "tail", "vss", "weak inversion, gm1 32 uS; large area for matching", 1),
-    ("nl", "M1B", 20, 1, "fold_left", "inn", "tail", "vss", "matches M1A", 1),
+    ("nl", "M1A", 20, 1, "fold_right", "inp", "tail", "vss", "weak inversion, gm1 32 uS; four 5 um fingers as drawn", 4),
+    ("nl", "M1B", 20, 1, "fold_left", "inn", "tail", "vss", "matches M1A", 4),
     ("p", "MTL", 160, 6, "fold_left", "pbias", "vdd", "vdd", "33 uA, so the branch keeps 3 uA at ss_cold with inn high", 1),
     ("p", "MTR", 160, 6, "fold_right", "pbias", "vdd", "vdd", "matches MTL", 1),
     ("p", "MCL", 16, 0.5, "mirror_gate", "pcascode", "fold_left", "vdd", "short and wide for a low Vsg, so MTL keeps its headroom", 1),
     ("p", "MCR", 16, 0.5, "v1", "pcascode", "fold_right", "vdd", "matches MCL, also passes the Cc current to V1", 1),
     ("n", "MNCL", 2, 1, "mirror_gate", "ncascode", "mirror_left", "vss", "wide-swing mirror cascode", 1),
-    ("n", "MNL", 8, 4, "mirror_left", "mirror_gate", "vss", "vss", "mirror, W/L=2 for a low Vdsat, 32 um2 for matching", 1),
+    ("n", "MNL", 8, 4, "mirror_left", "mirror_gate", "vss", "vss", "mirror, W/L=2 for a low Vdsat, 32 um2 for matching", 2),
     ("n", "MNCR", 2, 1, "v1", "ncascode", "mirror_right", "vss", "matches MNCL", 1),
-    ("n", "MNR", 8, 4, "mirror_right", "mirror_gate", "vss", "vss", "matches MNL", 1),
+    ("n", "MNR", 8, 4, "mirror_right", "mirror_gate", "vss", "vss", "matches MNL", 2),
     ("n", "MRP", 40, 1, "replica", "buffer_gate", "replica_source", "vss", "replica of MG1 so buffer current cancels", 5),
     ("n", "MRPC", 30, 0.5, "fold_left", "buffer_cascode", "replica", "vss", "replica of MGC1", 1),
     ("n", "MRPS", 15, 6, "replica_source", "ibias", "vss", "vss", "5 fingers of the vc sink unit", 5),
@@ -79,11 +79,11 @@ second = [
     ("n", "MS2C", 4, 1, "v2", "ncascode", "sink2", "vss", "cascode for gain at V2"),
     ("n", "MS2", 8.8, 2, "sink2", "ibias", "vss", "vss", "22 uA sink at V2, M2 keeps 8 uA at tt"),
     ("n", "MFT", 2, 2, "ff_tail", "ibias", "vss", "vss", "5 uA tail, gmf1 about 1.2 gm1 k2/k1"),
-    ("nl", "MFP", 20, 1, "stage2_fold", "inp", "ff_tail", "vss", "folded into stage2_fold, so the pair keeps 1 V of Vds"),
-    ("nl", "MFN", 20, 1, "vdd", "inn", "ff_tail", "vss", "other side returns to vdd"),
+    ("nl", "MFP", 20, 1, "stage2_fold", "inp", "ff_tail", "vss", "folded into stage2_fold, so the pair keeps 1 V of Vds", 4),
+    ("nl", "MFN", 20, 1, "vdd", "inn", "ff_tail", "vss", "other side returns to vdd", 4),
 ]
-for index, (kind, name, w, l, d, g, s, b, note) in enumerate(second):
-    sheet.mos(kind, name, 3340, -250 + 130 * index, w, l, d, g, s, b, note)
+for index, (kind, name, w, l, d, g, s, b, note, *fingers) in enumerate(second):
+    sheet.mos(kind, name, 3340, -250 + 130 * index, w, l, d, g, s, b, note, *fingers)
 
 # ---- class-AB output ---------------------------------------------------
 sheet.title("class-AB output", 4400, -400)
