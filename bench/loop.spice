@@ -35,7 +35,17 @@ xring vdd 0 ref2 inp2 out2 out2 en trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + loop_open fire comp2 twiller_analog
 cload2 out2 0 100p
 
+* The OTA's inner nodes get a starting guess as well. Without it Newton's
+* method failed on the extracted OTA at ss_cold, and the transient fallback
+* stopped with pgate 9 mV from its DC level, which read 56.7 dB of
+* rejection at 1 kHz for a DC point that gives 81.6 dB.
 .nodeset v(out)=0.9 v(out2)=0.9
++        v(xdut.xota.fold_left)={vdd-0.2} v(xdut.xota.fold_right)={vdd-0.2}
++        v(xdut.xota.stage2_fold)={vdd-0.19} v(xdut.xota.v1)=0.75 v(xdut.xota.v2)=0.72
++        v(xdut.xota.vc)=0.24
++        v(xring.xota.fold_left)={vdd-0.2} v(xring.xota.fold_right)={vdd-0.2}
++        v(xring.xota.stage2_fold)={vdd-0.19} v(xring.xota.v1)=0.75 v(xring.xota.v2)=0.72
++        v(xring.xota.vc)=0.24
 .option klu
 
 .control

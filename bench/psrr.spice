@@ -18,7 +18,14 @@ xdut vdd 0 ref inp out out en trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + loop_open fire comp twiller_analog
 cload out 0 100p
 
+* The OTA's inner nodes get a starting guess as well. Without it Newton's
+* method failed on the extracted OTA at ss_cold, and the transient fallback
+* stopped with pgate 9 mV from its DC level, which read 56.7 dB of
+* rejection at 1 kHz for a DC point that gives 81.6 dB.
 .nodeset v(out)=0.9
++        v(xdut.xota.fold_left)={vdd-0.2} v(xdut.xota.fold_right)={vdd-0.2}
++        v(xdut.xota.stage2_fold)={vdd-0.19} v(xdut.xota.v1)=0.75 v(xdut.xota.v2)=0.72
++        v(xdut.xota.vc)=0.24
 .option klu
 
 .control

@@ -36,3 +36,12 @@ def case(name, **parameters):
         if count != 1:
             raise KeyError(f"{name} has no parameter {key}")
     return text
+
+
+def without_ota_guess(deck):
+    """A bench deck less the starting guesses on the OTA's inner nodes.
+
+    The stand-ins have no OTA instance, and ngspice stops on a node set of a
+    node that does not exist.
+    """
+    return re.sub(r"(?m)^\+\s+v\(\w+\.xota\.[^\n]*\n", "", deck)

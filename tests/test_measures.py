@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import ROOT, case, control_block, run
+from measure import ROOT, case, control_block, run, without_ota_guess
 
 
 # ---- step: settling of the worse edge ---------------------------------
@@ -96,7 +96,7 @@ def test_whole_circuit_reads_a_negative_error(tmp_path):
 
 # ---- loop: gain, unity-gain frequency and phase margin -----------------
 def loop_deck(stand_in="two_pole_analog.spice", ring=True, **parameters):
-    deck = (ROOT / "bench" / "loop.spice").read_text()
+    deck = without_ota_guess((ROOT / "bench" / "loop.spice").read_text())
     deck = deck.replace(".include ../netlist/twiller_analog.spice", case(stand_in, **parameters))
     deck = deck.replace(".include code64.spice", (ROOT / "bench" / "code64.spice").read_text())
     if not ring:
@@ -192,7 +192,7 @@ BINARY = {f"w{bit}": 0.5e-3 * 2 ** bit for bit in range(7)}
 
 
 def trim_deck(**weights):
-    deck = (ROOT / "bench" / "trim.spice").read_text()
+    deck = without_ota_guess((ROOT / "bench" / "trim.spice").read_text())
     deck = deck.replace(".include ../netlist/twiller_analog.spice", case("trim_levels_analog.spice", **weights))
     return deck.replace(".option klu", ".option klu\n.param vdd=1.8")
 

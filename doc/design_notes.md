@@ -86,6 +86,10 @@ The loop bench broke the loop with 1 GH and fed the test signal through 1 F. Wit
 
 With the cascodes scaled, Newton's method failed at tt as well, and only the transient fallback found the operating point. The DAC units carry about 15 nA. The configuration sets rshunt to 1 TOhm, which adds 1 pA at 1 V. The headroom runs then converged directly at all seven corners, while some mismatch samples at ss_cold still need the transient fallback, which lands on the working state.
 
+### 2.6 Extracted operating point at ss_cold
+
+On the extracted OTA at ss_cold, Newton's method failed in the loop and rejection benches under every solver option tried (iteration limits, gmin and source steps, rshunt, without KLU), while the schematic converged directly. The transient fallback stopped with pgate 9 mV away from pgate_bias, although RB carries no DC current, and the 1 kHz rejection read 56.7 dB, or 56 to 94 dB under the other options. A 100 us transient settles pgate onto pgate_bias, and from those node voltages the operating point converges and gives 81.6 dB. The AC and DC benches now give node sets for fold_left, fold_right, stage2_fold, v1, v2 and vc (the six that were needed), scaled with vdd where the level follows it, and every corner converges directly. The reason Newton's method needs them on the extracted netlist alone is not known.
+
 ## 3 Bias
 
 ### 3.1 Start-up lock at ss_cold
