@@ -126,8 +126,11 @@ mismatch: all
 build/sweeps/headroom.spice: build/xschem/ota.spice bench/loop.spice sweeps/headroom_deck.py
 	$(PYTHON) sweeps/headroom_deck.py $< bench/loop.spice $@
 
+# The estimate loads stand in for the layout, so loop_estimate runs on the
+# ota sheet while the other benches take the drawn ota's extraction.
 build/sweeps/crossings/%.rc:
 	$(SIGNOFF) sim $(SWEEP_CONFIG) $(RUN_BENCH) --corner $(RUN_CORNER) -j 1 \
+	  $(if $(filter loop_estimate,$(RUN_BENCH)),--schematic) \
 	  --out build/sweeps/crossings/$* > build/sweeps/crossings/$*.log 2>&1; echo $$? > $@
 
 build/sweeps/headroom/%.rc:

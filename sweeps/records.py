@@ -174,7 +174,10 @@ def crossings_record(folder, runs, command):
                    "ranges, and the loop bench with estimated layout loads on the OTA (loop_estimate) at all "
                    "seven corners. Each bench ran once at each corner by `signoff sim sweeps/crossings.toml`. "
                    "Its --corner option replaces the corners of every row, so rows that the specification "
-                   "holds at tt alone (function_tt) are judged at the crossings as well.",
+                   "holds at tt alone (function_tt) are judged at the crossings as well. Every bench but "
+                   "loop_estimate simulates the ota as the sign-off configuration gives it, which is its "
+                   "extraction once it has a layout key, and loop_estimate runs with --schematic, on the ota "
+                   "sheet with the estimated loads.",
                    command, started_at(folder))
 
     corners = list(dict.fromkeys(result["corner"] for result in results))
