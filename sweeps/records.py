@@ -222,7 +222,10 @@ def crossings_record(folder, runs, command):
                   "op, which can settle in another state: " + ", ".join(fallback) + ".", ""]
     else:
         lines += ["Every operating point converged without the transient fallback.", ""]
-    return "\n".join(lines), [f"{result['bench']} at {result['corner']}: {result['failure']}" for result in failed]
+    missed = [f"{row['name']} at {result['corner']}: {verdict(row)}"
+              for result in results for row in result["rows"] if not row_passed(row)]
+    return "\n".join(lines), ([f"{result['bench']} at {result['corner']}: {result['failure']}" for result in failed]
+                              + missed)
 
 
 def conditions(folder, runs, corner):

@@ -85,7 +85,9 @@ def test_void_run_keeps_signoffs_reason_and_fails_its_rows():
 def test_crossings_record_writes_failures_and_misses():
     runs = ["loop.ss_lo", "loop_estimate.ss_lo", "trim.ss_lo", "step.ss_lo"]
     text, failed = records.crossings_record(SWEEPS / "crossings", runs, "make crossings")
-    assert failed == ["trim at ss_lo: no figures printed (exit 2)", "step at ss_lo: no log, so the run did not finish"]
+    assert failed[:2] == ["trim at ss_lo: no figures printed (exit 2)",
+                          "step at ss_lo: no log, so the run did not finish"]
+    assert "estimate_phase_margin at ss_lo: MISSED (missed on the schematic)" in failed[2:]
     assert "| ss_lo | ss, 1.62 V, -40 C, res low, cap low |" in text
     assert "| estimate_phase_margin | loop_estimate | ss_lo | MISSED (missed on the schematic)" in text
     assert "| phase_margin | loop | ss_lo | met on the schematic |" in text

@@ -1,8 +1,8 @@
 # twiller crossings record
 
-The benches of the sign-off configuration were run at the four crossings of the specified ranges, and the loop bench with estimated layout loads on the OTA (loop_estimate) at all seven corners. Each bench ran once at each corner by `signoff sim sweeps/crossings.toml`. Its --corner option replaces the corners of every row, so rows that the specification holds at tt alone (function_tt) are judged at the crossings as well.
+The benches of the sign-off configuration were run at the four crossings of the specified ranges, and the loop bench with estimated layout loads on the OTA (loop_estimate) at all seven corners. Each bench ran once at each corner by `signoff sim sweeps/crossings.toml`. Its --corner option replaces the corners of every row, so rows that the specification holds at tt alone (function_tt) are judged at the crossings as well. Every bench but loop_estimate simulates the ota as the sign-off configuration gives it, which is its extraction once it has a layout key, and loop_estimate runs with --schematic, on the ota sheet with the estimated loads.
 
-The record was made by `make crossings` on 2026-12-25 at 03:07 UTC from commit e9b0c358cf75 of branch main of the project, and the runs took 16 minutes. Every figure is as signoff printed it or as ngspice wrote it in the run's log, which signoff keeps in its run folder.
+The record was made by `make crossings` on 2026-12-25. Its runs took 37 minutes, from 03:35 to 04:11 UTC, at commit a709a20 of branch main (the next commit, 0f3f939, changes only the planted circuit fault), and the record was written again at 04:16 from the same runs once sweeps/records.py counted missed rows in its summary. Every figure is as signoff printed it or as ngspice wrote it in the run's log, which signoff keeps in its run folder.
 
 ## 1 Corners
 
@@ -26,16 +26,16 @@ The figures of loop at each corner are listed below.
 
 | figure | ss_lo | ff_lv | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain_db | 110.57 | 107.57 | 109.17 | 109.17 |
-| phase_10hz_deg | -90.321 | -89.824 | -90.754 | -90.19 |
-| ugf_hz | 3.3517e+06 | 2.138e+06 | 2.6581e+06 | 2.749e+06 |
-| phase_ugf | -108.33 | -106.86 | -106.26 | -104.17 |
-| ugf_mhz | 3.3517 | 2.138 | 2.6581 | 2.749 |
-| pm_deg | 71.669 | 73.144 | 73.737 | 75.834 |
-| gain_margin_db | 14.039 | 26.776 | 25.147 | 29.838 |
-| phase_crossing_mhz | 14.444 | 26.011 | 25.994 | 30.713 |
-| ring_pp | 7.4874e-08 | 6.4389e-09 | 8.9865e-09 | 8.5e-09 |
-| ring_mv | 7.4874e-05 | 6.4389e-06 | 8.9865e-06 | 8.5e-06 |
+| gain_db | 110.15 | 107.3 | 108.83 | 108.82 |
+| phase_10hz_deg | -90.287 | -89.594 | -90.428 | -90.173 |
+| ugf_hz | 3.4222e+06 | 2.1303e+06 | 2.6717e+06 | 2.7618e+06 |
+| phase_ugf | -113.84 | -110.52 | -110.87 | -106.97 |
+| ugf_mhz | 3.4222 | 2.1303 | 2.6717 | 2.7618 |
+| pm_deg | 66.159 | 69.481 | 69.132 | 73.032 |
+| gain_margin_db | 9.7144 | 28.699 | 27.845 | 31.218 |
+| phase_crossing_mhz | 9.2424 | 21.898 | 22.327 | 26.329 |
+| ring_pp | 1.3619e-08 | 6.8475e-09 | 1.0274e-08 | 9.5234e-09 |
+| ring_mv | 1.3619e-05 | 6.8475e-06 | 1.0274e-05 | 9.5234e-06 |
 
 ### 2.2 psrr
 
@@ -43,8 +43,8 @@ The figures of psrr at each corner are listed below.
 
 | figure | ss_lo | ff_lv | ss_hot | ff_cold |
 |---|---|---|---|---|
-| psrr_1k_db | 81.717 | 75.11 | 70.676 | 100.04 |
-| psrr_100k_db | 59.362 | 58.76 | 59.065 | 67.923 |
+| psrr_1k_db | 77.694 | 71.995 | 70.491 | 82.066 |
+| psrr_100k_db | 57.159 | 55.54 | 55.818 | 61.346 |
 
 ### 2.3 step
 
@@ -52,11 +52,11 @@ The figures of step at each corner are listed below.
 
 | figure | ss_lo | ff_lv | ss_hot | ff_cold |
 |---|---|---|---|---|
-| final_high | 0.90023 | 0.89928 | 0.89994 | 0.89937 |
-| final_low | 0.70024 | 0.69926 | 0.69993 | 0.69935 |
-| settle_rise_us | 0.21678 | 0.36236 | 0.20698 | 0.26272 |
-| settle_fall_us | 0.23915 | 0.33006 | 0.21612 | 0.27149 |
-| settle_us | 0.23915 | 0.36236 | 0.21612 | 0.27149 |
+| final_high | 0.89982 | 0.89955 | 0.89961 | 0.89977 |
+| final_low | 0.69981 | 0.69953 | 0.69959 | 0.69977 |
+| settle_rise_us | 0.26459 | 0.35944 | 0.19962 | 0.26952 |
+| settle_fall_us | 0.27877 | 0.2655 | 0.23155 | 0.30101 |
+| settle_us | 0.27877 | 0.35944 | 0.23155 | 0.30101 |
 
 ### 2.4 startup
 
@@ -64,21 +64,21 @@ The figures of startup at each corner are listed below.
 
 | figure | ss_lo | ff_lv | ss_hot | ff_cold |
 |---|---|---|---|---|
-| final_a | 9.9206e-06 | 9.8243e-06 | 1.1881e-05 | 8.3045e-06 |
-| final_b | 9.9206e-06 | 9.8243e-06 | 1.1881e-05 | 8.3045e-06 |
-| final_c | 9.9206e-06 | 9.8243e-06 | 1.1881e-05 | 8.3045e-06 |
-| settle_a_us | 0.64017 | 0.44142 | 0.71221 | 0.31215 |
+| final_a | 9.9206e-06 | 9.8244e-06 | 1.1881e-05 | 8.3045e-06 |
+| final_b | 9.9206e-06 | 9.8244e-06 | 1.1881e-05 | 8.3045e-06 |
+| final_c | 9.9206e-06 | 9.8244e-06 | 1.1881e-05 | 8.3045e-06 |
+| settle_a_us | 0.63522 | 0.43897 | 0.68846 | 0.30881 |
 | settle_b_us | 0 | 0 | 0 | 0 |
-| settle_c_us | 0.61823 | 0.43471 | 0.67236 | 0.30855 |
-| settle_us | 0.64017 | 0.44142 | 0.71221 | 0.31215 |
-| ibias_ua | 9.9206 | 9.8243 | 11.881 | 8.3045 |
-| held_high | 1.5923 | 1.62 | 1.5879 | 1.9671 |
-| held_low | 8.4178e-10 | 3.7526e-08 | 5.6217e-09 | 1.622e-09 |
+| settle_c_us | 0.61981 | 0.43236 | 0.67386 | 0.30439 |
+| settle_us | 0.63522 | 0.43897 | 0.68846 | 0.30881 |
+| ibias_ua | 9.9206 | 9.8244 | 11.881 | 8.3045 |
+| held_high | 1.62 | 1.62 | 1.62 | 1.98 |
+| held_low | 1.1301e-09 | 3.6962e-08 | 5.2824e-09 | 2.1228e-09 |
 | supply | 1.62 | 1.62 | 1.62 | 1.98 |
-| out_settle_rest_us | 5.6823 | 7.3405 | 2.1799 | 3.5628 |
-| out_settle_high_us | 2.3836 | 3.5241 | 2.1799 | 1.7259 |
-| out_settle_low_us | 5.6823 | 7.4405 | 2.1799 | 7.1501 |
-| out_settle_us | 5.6823 | 7.4405 | 2.1799 | 7.1501 |
+| out_settle_rest_us | 5.9258 | 7.9979 | 6.8995 | 3.0515 |
+| out_settle_high_us | 2.9352 | 5.667 | 5.3801 | 3.0515 |
+| out_settle_low_us | 5.9258 | 8.0979 | 6.9995 | 8.1321 |
+| out_settle_us | 5.9258 | 8.0979 | 6.9995 | 8.1321 |
 
 ### 2.5 trim
 
@@ -86,15 +86,31 @@ The figures of trim at each corner are listed below.
 
 | figure | ss_lo | ff_lv | ss_hot | ff_cold |
 |---|---|---|---|---|
-| range_high_mv | 32.702 | 44.897 | 46.131 | 34.012 |
-| range_low_mv | 32.173 | 44.71 | 45.753 | 33.878 |
-| range_mv | 32.173 | 44.71 | 45.753 | 33.878 |
-| lsb_mv | 0.51083 | 0.70557 | 0.7235 | 0.53457 |
-| carry_31_lsb | 0.98722 | 0.95696 | 0.96904 | 0.95348 |
-| carry_63_lsb | 0.93634 | 0.91191 | 0.91436 | 0.90751 |
-| carry_95_lsb | 0.98566 | 1.0698 | 0.8658 | 0.96096 |
-| carry_min_lsb | 0.93634 | 0.91191 | 0.8658 | 0.90751 |
-| carry_max_lsb | 0.98722 | 1.0698 | 0.96904 | 0.96096 |
+| out_0 | 0.93256 | 0.94437 | 0.94559 | 0.93394 |
+| ref_0 | 0.9 | 0.9 | 0.9 | 0.9 |
+| out_31 | 0.91592 | 0.92159 | 0.92219 | 0.91647 |
+| ref_31 | 0.9 | 0.9 | 0.9 | 0.9 |
+| out_32 | 0.91542 | 0.92092 | 0.9215 | 0.91595 |
+| ref_32 | 0.9 | 0.9 | 0.9 | 0.9 |
+| out_63 | 0.9003 | 0.9002 | 0.90027 | 0.90026 |
+| ref_63 | 0.9 | 0.9 | 0.9 | 0.9 |
+| out_64 | 0.89982 | 0.89955 | 0.89961 | 0.89977 |
+| ref_64 | 0.9 | 0.9 | 0.9 | 0.9 |
+| out_95 | 0.88467 | 0.87876 | 0.87831 | 0.88406 |
+| ref_95 | 0.9 | 0.9 | 0.9 | 0.9 |
+| out_96 | 0.88417 | 0.87808 | 0.87761 | 0.88354 |
+| ref_96 | 0.9 | 0.9 | 0.9 | 0.9 |
+| out_127 | 0.86743 | 0.85505 | 0.85395 | 0.86595 |
+| ref_127 | 0.9 | 0.9 | 0.9 | 0.9 |
+| range_high_mv | 32.745 | 44.819 | 45.979 | 34.171 |
+| range_low_mv | 32.386 | 44.497 | 45.665 | 33.818 |
+| range_mv | 32.386 | 44.497 | 45.665 | 33.818 |
+| lsb_mv | 0.51284 | 0.70327 | 0.7216 | 0.53535 |
+| carry_31_lsb | 0.981 | 0.96165 | 0.96632 | 0.96405 |
+| carry_63_lsb | 0.9344 | 0.91685 | 0.91255 | 0.91511 |
+| carry_95_lsb | 0.98412 | 0.96804 | 0.97298 | 0.96741 |
+| carry_min_lsb | 0.9344 | 0.91685 | 0.91255 | 0.91511 |
+| carry_max_lsb | 0.98412 | 0.96804 | 0.97298 | 0.96741 |
 
 ### 2.6 system
 
@@ -102,19 +118,19 @@ The figures of system at each corner are listed below.
 
 | figure | ss_lo | ff_lv | ss_hot | ff_cold |
 |---|---|---|---|---|
-| out_final | 0.90023 | 0.90059 | 0.9006 | 0.90035 |
+| out_final | 0.9003 | 0.9002 | 0.90027 | 0.90026 |
 | ref_final | 0.9 | 0.9 | 0.9 | 0.9 |
 | supply | 1.62 | 1.62 | 1.62 | 1.98 |
-| bit6 | 1.62 | 0 | 0 | 0 |
-| bit5 | 0 | 1.62 | 1.62 | 1.98 |
-| bit4 | 0 | 1.62 | 1.62 | 1.98 |
-| bit3 | 0 | 1.62 | 1.62 | 1.98 |
-| bit2 | 0 | 1.62 | 1.62 | 1.98 |
-| bit1 | 0 | 1.62 | 1.62 | 1.98 |
-| bit0 | 0 | 0 | 1.62 | 0 |
+| bit6 | 0 | 0 | 0 | 0 |
+| bit5 | 1.62 | 1.62 | 1.62 | 1.98 |
+| bit4 | 1.62 | 1.62 | 1.62 | 1.98 |
+| bit3 | 1.62 | 1.62 | 1.62 | 1.98 |
+| bit2 | 1.62 | 1.62 | 1.62 | 1.98 |
+| bit1 | 1.62 | 1.62 | 1.62 | 1.98 |
+| bit0 | 1.62 | 1.62 | 1.62 | 1.98 |
 | done_level | 1.62 | 1.62 | 1.62 | 1.98 |
-| error_mv | 0.2264 | 0.5921 | 0.599 | 0.3514 |
-| code | 64 | 62 | 63 | 62 |
+| error_mv | 0.2957 | 0.1952 | 0.2689 | 0.2615 |
+| code | 63 | 63 | 63 | 63 |
 | done | 1 | 1 | 1 | 1 |
 
 ### 2.7 loop_estimate
@@ -123,16 +139,16 @@ The figures of loop_estimate at each corner are listed below.
 
 | figure | tt | ss_cold | ff_hot | ss_lo | ff_lv | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| gain_db | 109.24 | 105.75 | 112.45 | 110.58 | 107.57 | 109.17 | 109.17 |
-| phase_10hz_deg | -90.238 | -90.185 | -81.703 | -90.322 | -89.824 | -90.754 | -90.19 |
-| ugf_hz | 2.7406e+06 | 1.9133e+06 | 3.7687e+06 | 3.3912e+06 | 2.1481e+06 | 2.6759e+06 | 2.7689e+06 |
-| phase_ugf | -105.69 | -102.84 | -112.89 | -108.97 | -107.29 | -106.78 | -104.6 |
-| ugf_mhz | 2.7406 | 1.9133 | 3.7687 | 3.3912 | 2.1481 | 2.6759 | 2.7689 |
-| pm_deg | 74.309 | 77.156 | 67.113 | 71.027 | 72.707 | 73.222 | 75.398 |
-| gain_margin_db | 24.321 | 15.471 | 26.949 | 12.067 | 25.089 | 23.138 | 17.887 |
-| phase_crossing_mhz | 22.287 | 11.706 | 32.634 | 12.947 | 21.826 | 21.636 | 16.339 |
-| ring_pp | 9.2959e-09 | 1.1834e-08 | 5.6424e-09 | 7.8605e-08 | 6.4086e-09 | 8.9561e-09 | 8.4862e-09 |
-| ring_mv | 9.2959e-06 | 1.1834e-05 | 5.6424e-06 | 7.8605e-05 | 6.4086e-06 | 8.9561e-06 | 8.4862e-06 |
+| gain_db | 109.24 | 105.71 | 112.47 | 110.53 | 107.58 | 109.17 | 109.14 |
+| phase_10hz_deg | -90.238 | -90.184 | -82 | -90.322 | -89.852 | -90.77 | -90.19 |
+| ugf_hz | 2.7348e+06 | 1.9034e+06 | 3.7648e+06 | 3.3586e+06 | 2.1486e+06 | 2.6721e+06 | 2.7573e+06 |
+| phase_ugf | -105.66 | -102.81 | -112.79 | -108.67 | -107.26 | -106.75 | -104.55 |
+| ugf_mhz | 2.7348 | 1.9034 | 3.7648 | 3.3586 | 2.1486 | 2.6721 | 2.7573 |
+| pm_deg | 74.342 | 77.19 | 67.206 | 71.334 | 72.735 | 73.253 | 75.451 |
+| gain_margin_db | 25.943 | 15.949 | 27.403 | 12.529 | 25.715 | 23.851 | 18.902 |
+| phase_crossing_mhz | 24.4 | 11.942 | 33.878 | 13.283 | 22.787 | 22.618 | 17.019 |
+| ring_pp | 9.2905e-09 | 1.1885e-08 | 5.6992e-09 | 1.1627e-08 | 6.4586e-09 | 8.954e-09 | 8.503e-09 |
+| ring_mv | 9.2905e-06 | 1.1885e-05 | 5.6992e-06 | 1.1627e-05 | 6.4586e-06 | 8.954e-06 | 8.503e-06 |
 
 ## 3 Rows
 
@@ -140,113 +156,113 @@ Every row that signoff judged in these runs is listed below with its verdict (a 
 
 | row | bench | corner | verdict | signoff's line |
 |---|---|---|---|---|
-| phase_margin | loop | ss_lo | met on the schematic | 71.6693 deg (at least 55) at ss_lo |
-| unity_gain_freq | loop | ss_lo | met on the schematic | 3.351739 MHz (at least 1.5) at ss_lo |
-| dc_gain | loop | ss_lo | met on the schematic | 110.5746 dB (at least 80) at ss_lo |
-| closed_loop_ring | loop | ss_lo | met on the schematic | 7.487437e-05 mV (at most 0.05) at ss_lo |
-| gain_margin | loop | ss_lo | met on the schematic | 14.03921 dB (at least 10) at ss_lo |
-| phase_margin_1v62 | loop | ss_lo | met on the schematic | 71.6693 deg (at least 55) at ss_lo vdd=1.62 |
-| schematic_phase_margin | loop | ss_lo | met on the schematic | 71.6693 deg (at least 60) at ss_lo |
-| psrr_1k | psrr | ss_lo | met on the schematic | 81.7169 dB (at least 50) at ss_lo |
-| psrr_100k | psrr | ss_lo | met on the schematic | 59.36157 dB (at least 20) at ss_lo |
-| psrr_1k_1v62 | psrr | ss_lo | met on the schematic | 81.7169 dB (at least 50) at ss_lo vdd=1.62 |
-| settling | step | ss_lo | met on the schematic | 0.2391498 us (at most 2) at ss_lo |
-| startup | startup | ss_lo | met on the schematic | 0.6401725 us (at most 10) at ss_lo |
-| out_settle | startup | ss_lo | met on the schematic | 5.682318 us (at most 16) at ss_lo |
-| trim_range | trim | ss_lo | met on the schematic | 32.17267 mV (at least 20) at ss_lo |
-| trim_carry_min | trim | ss_lo | met on the schematic | 0.9363389 LSB (at least 0.5) at ss_lo |
-| trim_carry_max | trim | ss_lo | met on the schematic | 0.9872231 LSB (at most 1.5) at ss_lo |
-| function_tt | system | ss_lo | met on the schematic | 0.2264 mV (at least -1, at most 1) at ss_lo |
-| function | system | ss_lo | met on the schematic | 0.2264 mV (at least -1, at most 1) at ss_lo |
-| estimate_phase_margin | loop_estimate | ss_lo | met on the schematic | 71.0271 deg (at least 57) at ss_lo |
-| estimate_gain_margin | loop_estimate | ss_lo | met on the schematic | 12.06656 dB (at least 8) at ss_lo |
-| estimate_unity_gain_freq | loop_estimate | ss_lo | met on the schematic | 3.391173 MHz (at least 1.5) at ss_lo |
-| estimate_dc_gain | loop_estimate | ss_lo | met on the schematic | 110.5812 dB (at least 80) at ss_lo |
-| estimate_closed_loop_ring | loop_estimate | ss_lo | met on the schematic | 7.860481e-05 mV (at most 0.05) at ss_lo |
-| phase_margin | loop | ff_lv | met on the schematic | 73.1438 deg (at least 55) at ff_lv |
-| unity_gain_freq | loop | ff_lv | met on the schematic | 2.13796 MHz (at least 1.5) at ff_lv |
-| dc_gain | loop | ff_lv | met on the schematic | 107.5706 dB (at least 80) at ff_lv |
-| closed_loop_ring | loop | ff_lv | met on the schematic | 6.438904e-06 mV (at most 0.05) at ff_lv |
-| gain_margin | loop | ff_lv | met on the schematic | 26.7759 dB (at least 10) at ff_lv |
-| phase_margin_1v62 | loop | ff_lv | met on the schematic | 73.1438 deg (at least 55) at ff_lv vdd=1.62 |
-| schematic_phase_margin | loop | ff_lv | met on the schematic | 73.1438 deg (at least 60) at ff_lv |
-| psrr_1k | psrr | ff_lv | met on the schematic | 75.11004 dB (at least 50) at ff_lv |
-| psrr_100k | psrr | ff_lv | met on the schematic | 58.75962 dB (at least 20) at ff_lv |
-| psrr_1k_1v62 | psrr | ff_lv | met on the schematic | 75.11004 dB (at least 50) at ff_lv vdd=1.62 |
-| settling | step | ff_lv | met on the schematic | 0.3623597 us (at most 2) at ff_lv |
-| startup | startup | ff_lv | met on the schematic | 0.4414188 us (at most 10) at ff_lv |
-| out_settle | startup | ff_lv | met on the schematic | 7.440504 us (at most 16) at ff_lv |
-| trim_range | trim | ff_lv | met on the schematic | 44.71035 mV (at least 20) at ff_lv |
-| trim_carry_min | trim | ff_lv | met on the schematic | 0.9119108 LSB (at least 0.5) at ff_lv |
-| trim_carry_max | trim | ff_lv | met on the schematic | 1.069777 LSB (at most 1.5) at ff_lv |
-| function_tt | system | ff_lv | met on the schematic | 0.5921 mV (at least -1, at most 1) at ff_lv |
-| function | system | ff_lv | met on the schematic | 0.5921 mV (at least -1, at most 1) at ff_lv |
-| estimate_phase_margin | loop_estimate | ff_lv | met on the schematic | 72.7069 deg (at least 57) at ff_lv |
-| estimate_gain_margin | loop_estimate | ff_lv | met on the schematic | 25.0886 dB (at least 8) at ff_lv |
-| estimate_unity_gain_freq | loop_estimate | ff_lv | met on the schematic | 2.1481 MHz (at least 1.5) at ff_lv |
-| estimate_dc_gain | loop_estimate | ff_lv | met on the schematic | 107.5705 dB (at least 80) at ff_lv |
-| estimate_closed_loop_ring | loop_estimate | ff_lv | met on the schematic | 6.408571e-06 mV (at most 0.05) at ff_lv |
-| phase_margin | loop | ss_hot | met on the schematic | 73.7373 deg (at least 55) at ss_hot |
-| unity_gain_freq | loop | ss_hot | met on the schematic | 2.658119 MHz (at least 1.5) at ss_hot |
-| dc_gain | loop | ss_hot | met on the schematic | 109.1653 dB (at least 80) at ss_hot |
-| closed_loop_ring | loop | ss_hot | met on the schematic | 8.986466e-06 mV (at most 0.05) at ss_hot |
-| gain_margin | loop | ss_hot | met on the schematic | 25.14727 dB (at least 10) at ss_hot |
-| phase_margin_1v62 | loop | ss_hot | met on the schematic | 73.7373 deg (at least 55) at ss_hot vdd=1.62 |
-| schematic_phase_margin | loop | ss_hot | met on the schematic | 73.7373 deg (at least 60) at ss_hot |
-| psrr_1k | psrr | ss_hot | met on the schematic | 70.67609 dB (at least 50) at ss_hot |
-| psrr_100k | psrr | ss_hot | met on the schematic | 59.06467 dB (at least 20) at ss_hot |
-| psrr_1k_1v62 | psrr | ss_hot | met on the schematic | 70.67609 dB (at least 50) at ss_hot vdd=1.62 |
-| settling | step | ss_hot | met on the schematic | 0.2161239 us (at most 2) at ss_hot |
-| startup | startup | ss_hot | met on the schematic | 0.7122113 us (at most 10) at ss_hot |
-| out_settle | startup | ss_hot | met on the schematic | 2.179947 us (at most 16) at ss_hot |
-| trim_range | trim | ss_hot | met on the schematic | 45.75293 mV (at least 20) at ss_hot |
-| trim_carry_min | trim | ss_hot | met on the schematic | 0.8657951 LSB (at least 0.5) at ss_hot |
-| trim_carry_max | trim | ss_hot | met on the schematic | 0.9690436 LSB (at most 1.5) at ss_hot |
-| function_tt | system | ss_hot | met on the schematic | 0.599 mV (at least -1, at most 1) at ss_hot |
-| function | system | ss_hot | met on the schematic | 0.599 mV (at least -1, at most 1) at ss_hot |
-| estimate_phase_margin | loop_estimate | ss_hot | met on the schematic | 73.2217 deg (at least 57) at ss_hot |
-| estimate_gain_margin | loop_estimate | ss_hot | met on the schematic | 23.13849 dB (at least 8) at ss_hot |
-| estimate_unity_gain_freq | loop_estimate | ss_hot | met on the schematic | 2.675876 MHz (at least 1.5) at ss_hot |
-| estimate_dc_gain | loop_estimate | ss_hot | met on the schematic | 109.1653 dB (at least 80) at ss_hot |
-| estimate_closed_loop_ring | loop_estimate | ss_hot | met on the schematic | 8.956107e-06 mV (at most 0.05) at ss_hot |
-| phase_margin | loop | ff_cold | met on the schematic | 75.8341 deg (at least 55) at ff_cold |
-| unity_gain_freq | loop | ff_cold | met on the schematic | 2.748968 MHz (at least 1.5) at ff_cold |
-| dc_gain | loop | ff_cold | met on the schematic | 109.169 dB (at least 80) at ff_cold |
-| closed_loop_ring | loop | ff_cold | met on the schematic | 8.500014e-06 mV (at most 0.05) at ff_cold |
-| gain_margin | loop | ff_cold | met on the schematic | 29.83846 dB (at least 10) at ff_cold |
-| phase_margin_1v62 | loop | ff_cold | met on the schematic | 75.5352 deg (at least 55) at ff_cold vdd=1.62 |
-| schematic_phase_margin | loop | ff_cold | met on the schematic | 75.8341 deg (at least 60) at ff_cold |
-| psrr_1k | psrr | ff_cold | met on the schematic | 100.0399 dB (at least 50) at ff_cold |
-| psrr_100k | psrr | ff_cold | met on the schematic | 67.92302 dB (at least 20) at ff_cold |
-| psrr_1k_1v62 | psrr | ff_cold | met on the schematic | 100.0871 dB (at least 50) at ff_cold vdd=1.62 |
-| settling | step | ff_cold | met on the schematic | 0.2714893 us (at most 2) at ff_cold |
-| startup | startup | ff_cold | met on the schematic | 0.3121463 us (at most 10) at ff_cold |
-| out_settle | startup | ff_cold | met on the schematic | 7.150092 us (at most 16) at ff_cold |
-| trim_range | trim | ff_cold | met on the schematic | 33.87796 mV (at least 20) at ff_cold |
-| trim_carry_min | trim | ff_cold | met on the schematic | 0.9075084 LSB (at least 0.5) at ff_cold |
-| trim_carry_max | trim | ff_cold | met on the schematic | 0.9609648 LSB (at most 1.5) at ff_cold |
-| function_tt | system | ff_cold | met on the schematic | 0.3514 mV (at least -1, at most 1) at ff_cold |
-| function | system | ff_cold | met on the schematic | 0.3514 mV (at least -1, at most 1) at ff_cold |
-| estimate_phase_margin | loop_estimate | ff_cold | met on the schematic | 75.3981 deg (at least 57) at ff_cold |
-| estimate_gain_margin | loop_estimate | ff_cold | met on the schematic | 17.88748 dB (at least 8) at ff_cold |
-| estimate_unity_gain_freq | loop_estimate | ff_cold | met on the schematic | 2.768869 MHz (at least 1.5) at ff_cold |
-| estimate_dc_gain | loop_estimate | ff_cold | met on the schematic | 109.169 dB (at least 80) at ff_cold |
-| estimate_closed_loop_ring | loop_estimate | ff_cold | met on the schematic | 8.486193e-06 mV (at most 0.05) at ff_cold |
-| estimate_phase_margin | loop_estimate | tt | met on the schematic | 74.3086 deg (at least 57) at tt |
-| estimate_gain_margin | loop_estimate | tt | met on the schematic | 24.32087 dB (at least 8) at tt |
-| estimate_unity_gain_freq | loop_estimate | tt | met on the schematic | 2.74063 MHz (at least 1.5) at tt |
-| estimate_dc_gain | loop_estimate | tt | met on the schematic | 109.244 dB (at least 80) at tt |
-| estimate_closed_loop_ring | loop_estimate | tt | met on the schematic | 9.295877e-06 mV (at most 0.05) at tt |
-| estimate_phase_margin | loop_estimate | ss_cold | met on the schematic | 77.1562 deg (at least 57) at ss_cold |
-| estimate_gain_margin | loop_estimate | ss_cold | met on the schematic | 15.47086 dB (at least 8) at ss_cold |
-| estimate_unity_gain_freq | loop_estimate | ss_cold | met on the schematic | 1.913341 MHz (at least 1.5) at ss_cold |
-| estimate_dc_gain | loop_estimate | ss_cold | met on the schematic | 105.7486 dB (at least 80) at ss_cold |
-| estimate_closed_loop_ring | loop_estimate | ss_cold | met on the schematic | 1.18345e-05 mV (at most 0.05) at ss_cold |
-| estimate_phase_margin | loop_estimate | ff_hot | met on the schematic | 67.1128 deg (at least 57) at ff_hot |
-| estimate_gain_margin | loop_estimate | ff_hot | met on the schematic | 26.94874 dB (at least 8) at ff_hot |
-| estimate_unity_gain_freq | loop_estimate | ff_hot | met on the schematic | 3.768685 MHz (at least 1.5) at ff_hot |
-| estimate_dc_gain | loop_estimate | ff_hot | met on the schematic | 112.4539 dB (at least 80) at ff_hot |
-| estimate_closed_loop_ring | loop_estimate | ff_hot | met on the schematic | 5.64238e-06 mV (at most 0.05) at ff_hot |
+| phase_margin | loop | ss_lo | met on the schematic | 66.1588 deg (at least 55) at ss_lo |
+| unity_gain_freq | loop | ss_lo | met on the schematic | 3.422207 MHz (at least 1.5) at ss_lo |
+| dc_gain | loop | ss_lo | met on the schematic | 110.154 dB (at least 80) at ss_lo |
+| closed_loop_ring | loop | ss_lo | met on the schematic | 1.361922e-05 mV (at most 0.05) at ss_lo |
+| gain_margin | loop | ss_lo | MISSED (missed on the schematic) | 9.714403 dB (at least 10) at ss_lo |
+| phase_margin_1v62 | loop | ss_lo | met on the schematic | 66.1588 deg (at least 55) at ss_lo vdd=1.62 |
+| schematic_phase_margin | loop | ss_lo | met on the schematic | 66.1588 deg (at least 60) at ss_lo |
+| psrr_1k | psrr | ss_lo | met on the schematic | 77.69394 dB (at least 50) at ss_lo |
+| psrr_100k | psrr | ss_lo | met on the schematic | 57.15931 dB (at least 20) at ss_lo |
+| psrr_1k_1v62 | psrr | ss_lo | met on the schematic | 77.69394 dB (at least 50) at ss_lo vdd=1.62 |
+| settling | step | ss_lo | met on the schematic | 0.2787661 us (at most 2) at ss_lo |
+| startup | startup | ss_lo | met on the schematic | 0.6352167 us (at most 10) at ss_lo |
+| out_settle | startup | ss_lo | met on the schematic | 5.925815 us (at most 16) at ss_lo |
+| trim_range | trim | ss_lo | met on the schematic | 32.3857 mV (at least 20) at ss_lo |
+| trim_carry_min | trim | ss_lo | met on the schematic | 0.9343985 LSB (at least 0.5) at ss_lo |
+| trim_carry_max | trim | ss_lo | met on the schematic | 0.9841213 LSB (at most 1.5) at ss_lo |
+| function_tt | system | ss_lo | met on the schematic | 0.2957 mV (at least -1, at most 1) at ss_lo |
+| function | system | ss_lo | met on the schematic | 0.2957 mV (at least -1, at most 1) at ss_lo |
+| estimate_phase_margin | loop_estimate | ss_lo | met on the schematic | 71.3335 deg (at least 57) at ss_lo |
+| estimate_gain_margin | loop_estimate | ss_lo | met on the schematic | 12.52939 dB (at least 8) at ss_lo |
+| estimate_unity_gain_freq | loop_estimate | ss_lo | met on the schematic | 3.358648 MHz (at least 1.5) at ss_lo |
+| estimate_dc_gain | loop_estimate | ss_lo | met on the schematic | 110.5315 dB (at least 80) at ss_lo |
+| estimate_closed_loop_ring | loop_estimate | ss_lo | met on the schematic | 1.162663e-05 mV (at most 0.05) at ss_lo |
+| phase_margin | loop | ff_lv | met on the schematic | 69.481 deg (at least 55) at ff_lv |
+| unity_gain_freq | loop | ff_lv | met on the schematic | 2.130268 MHz (at least 1.5) at ff_lv |
+| dc_gain | loop | ff_lv | met on the schematic | 107.2963 dB (at least 80) at ff_lv |
+| closed_loop_ring | loop | ff_lv | met on the schematic | 6.847507e-06 mV (at most 0.05) at ff_lv |
+| gain_margin | loop | ff_lv | met on the schematic | 28.69922 dB (at least 10) at ff_lv |
+| phase_margin_1v62 | loop | ff_lv | met on the schematic | 69.481 deg (at least 55) at ff_lv vdd=1.62 |
+| schematic_phase_margin | loop | ff_lv | met on the schematic | 69.481 deg (at least 60) at ff_lv |
+| psrr_1k | psrr | ff_lv | met on the schematic | 71.99548 dB (at least 50) at ff_lv |
+| psrr_100k | psrr | ff_lv | met on the schematic | 55.53951 dB (at least 20) at ff_lv |
+| psrr_1k_1v62 | psrr | ff_lv | met on the schematic | 71.99548 dB (at least 50) at ff_lv vdd=1.62 |
+| settling | step | ff_lv | met on the schematic | 0.3594367 us (at most 2) at ff_lv |
+| startup | startup | ff_lv | met on the schematic | 0.4389709 us (at most 10) at ff_lv |
+| out_settle | startup | ff_lv | met on the schematic | 8.09791 us (at most 16) at ff_lv |
+| trim_range | trim | ff_lv | met on the schematic | 44.4973 mV (at least 20) at ff_lv |
+| trim_carry_min | trim | ff_lv | met on the schematic | 0.9168546 LSB (at least 0.5) at ff_lv |
+| trim_carry_max | trim | ff_lv | met on the schematic | 0.9680437 LSB (at most 1.5) at ff_lv |
+| function_tt | system | ff_lv | met on the schematic | 0.1952 mV (at least -1, at most 1) at ff_lv |
+| function | system | ff_lv | met on the schematic | 0.1952 mV (at least -1, at most 1) at ff_lv |
+| estimate_phase_margin | loop_estimate | ff_lv | met on the schematic | 72.7353 deg (at least 57) at ff_lv |
+| estimate_gain_margin | loop_estimate | ff_lv | met on the schematic | 25.71544 dB (at least 8) at ff_lv |
+| estimate_unity_gain_freq | loop_estimate | ff_lv | met on the schematic | 2.148628 MHz (at least 1.5) at ff_lv |
+| estimate_dc_gain | loop_estimate | ff_lv | met on the schematic | 107.5847 dB (at least 80) at ff_lv |
+| estimate_closed_loop_ring | loop_estimate | ff_lv | met on the schematic | 6.458598e-06 mV (at most 0.05) at ff_lv |
+| phase_margin | loop | ss_hot | met on the schematic | 69.1324 deg (at least 55) at ss_hot |
+| unity_gain_freq | loop | ss_hot | met on the schematic | 2.671689 MHz (at least 1.5) at ss_hot |
+| dc_gain | loop | ss_hot | met on the schematic | 108.831 dB (at least 80) at ss_hot |
+| closed_loop_ring | loop | ss_hot | met on the schematic | 1.027432e-05 mV (at most 0.05) at ss_hot |
+| gain_margin | loop | ss_hot | met on the schematic | 27.84459 dB (at least 10) at ss_hot |
+| phase_margin_1v62 | loop | ss_hot | met on the schematic | 69.1324 deg (at least 55) at ss_hot vdd=1.62 |
+| schematic_phase_margin | loop | ss_hot | met on the schematic | 69.1324 deg (at least 60) at ss_hot |
+| psrr_1k | psrr | ss_hot | met on the schematic | 70.49098 dB (at least 50) at ss_hot |
+| psrr_100k | psrr | ss_hot | met on the schematic | 55.81816 dB (at least 20) at ss_hot |
+| psrr_1k_1v62 | psrr | ss_hot | met on the schematic | 70.49098 dB (at least 50) at ss_hot vdd=1.62 |
+| settling | step | ss_hot | met on the schematic | 0.2315489 us (at most 2) at ss_hot |
+| startup | startup | ss_hot | met on the schematic | 0.6884645 us (at most 10) at ss_hot |
+| out_settle | startup | ss_hot | met on the schematic | 6.999509 us (at most 16) at ss_hot |
+| trim_range | trim | ss_hot | met on the schematic | 45.6647 mV (at least 20) at ss_hot |
+| trim_carry_min | trim | ss_hot | met on the schematic | 0.9125544 LSB (at least 0.5) at ss_hot |
+| trim_carry_max | trim | ss_hot | met on the schematic | 0.9729757 LSB (at most 1.5) at ss_hot |
+| function_tt | system | ss_hot | met on the schematic | 0.2689 mV (at least -1, at most 1) at ss_hot |
+| function | system | ss_hot | met on the schematic | 0.2689 mV (at least -1, at most 1) at ss_hot |
+| estimate_phase_margin | loop_estimate | ss_hot | met on the schematic | 73.2529 deg (at least 57) at ss_hot |
+| estimate_gain_margin | loop_estimate | ss_hot | met on the schematic | 23.85148 dB (at least 8) at ss_hot |
+| estimate_unity_gain_freq | loop_estimate | ss_hot | met on the schematic | 2.672139 MHz (at least 1.5) at ss_hot |
+| estimate_dc_gain | loop_estimate | ss_hot | met on the schematic | 109.1671 dB (at least 80) at ss_hot |
+| estimate_closed_loop_ring | loop_estimate | ss_hot | met on the schematic | 8.954049e-06 mV (at most 0.05) at ss_hot |
+| phase_margin | loop | ff_cold | met on the schematic | 73.032 deg (at least 55) at ff_cold |
+| unity_gain_freq | loop | ff_cold | met on the schematic | 2.761758 MHz (at least 1.5) at ff_cold |
+| dc_gain | loop | ff_cold | met on the schematic | 108.8237 dB (at least 80) at ff_cold |
+| closed_loop_ring | loop | ff_cold | met on the schematic | 9.523403e-06 mV (at most 0.05) at ff_cold |
+| gain_margin | loop | ff_cold | met on the schematic | 31.21792 dB (at least 10) at ff_cold |
+| phase_margin_1v62 | loop | ff_cold | met on the schematic | 72.162 deg (at least 55) at ff_cold vdd=1.62 |
+| schematic_phase_margin | loop | ff_cold | met on the schematic | 73.032 deg (at least 60) at ff_cold |
+| psrr_1k | psrr | ff_cold | met on the schematic | 82.06595 dB (at least 50) at ff_cold |
+| psrr_100k | psrr | ff_cold | met on the schematic | 61.34577 dB (at least 20) at ff_cold |
+| psrr_1k_1v62 | psrr | ff_cold | met on the schematic | 62.36817 dB (at least 50) at ff_cold vdd=1.62 |
+| settling | step | ff_cold | met on the schematic | 0.3010074 us (at most 2) at ff_cold |
+| startup | startup | ff_cold | met on the schematic | 0.308807 us (at most 10) at ff_cold |
+| out_settle | startup | ff_cold | met on the schematic | 8.132077 us (at most 16) at ff_cold |
+| trim_range | trim | ff_cold | met on the schematic | 33.818 mV (at least 20) at ff_cold |
+| trim_carry_min | trim | ff_cold | met on the schematic | 0.9151083 LSB (at least 0.5) at ff_cold |
+| trim_carry_max | trim | ff_cold | met on the schematic | 0.9674109 LSB (at most 1.5) at ff_cold |
+| function_tt | system | ff_cold | met on the schematic | 0.2615 mV (at least -1, at most 1) at ff_cold |
+| function | system | ff_cold | met on the schematic | 0.2615 mV (at least -1, at most 1) at ff_cold |
+| estimate_phase_margin | loop_estimate | ff_cold | met on the schematic | 75.4514 deg (at least 57) at ff_cold |
+| estimate_gain_margin | loop_estimate | ff_cold | met on the schematic | 18.90171 dB (at least 8) at ff_cold |
+| estimate_unity_gain_freq | loop_estimate | ff_cold | met on the schematic | 2.757291 MHz (at least 1.5) at ff_cold |
+| estimate_dc_gain | loop_estimate | ff_cold | met on the schematic | 109.1431 dB (at least 80) at ff_cold |
+| estimate_closed_loop_ring | loop_estimate | ff_cold | met on the schematic | 8.503034e-06 mV (at most 0.05) at ff_cold |
+| estimate_phase_margin | loop_estimate | tt | met on the schematic | 74.3423 deg (at least 57) at tt |
+| estimate_gain_margin | loop_estimate | tt | met on the schematic | 25.94329 dB (at least 8) at tt |
+| estimate_unity_gain_freq | loop_estimate | tt | met on the schematic | 2.734794 MHz (at least 1.5) at tt |
+| estimate_dc_gain | loop_estimate | tt | met on the schematic | 109.2378 dB (at least 80) at tt |
+| estimate_closed_loop_ring | loop_estimate | tt | met on the schematic | 9.290541e-06 mV (at most 0.05) at tt |
+| estimate_phase_margin | loop_estimate | ss_cold | met on the schematic | 77.1903 deg (at least 57) at ss_cold |
+| estimate_gain_margin | loop_estimate | ss_cold | met on the schematic | 15.94901 dB (at least 8) at ss_cold |
+| estimate_unity_gain_freq | loop_estimate | ss_cold | met on the schematic | 1.903449 MHz (at least 1.5) at ss_cold |
+| estimate_dc_gain | loop_estimate | ss_cold | met on the schematic | 105.7126 dB (at least 80) at ss_cold |
+| estimate_closed_loop_ring | loop_estimate | ss_cold | met on the schematic | 1.188465e-05 mV (at most 0.05) at ss_cold |
+| estimate_phase_margin | loop_estimate | ff_hot | met on the schematic | 67.206 deg (at least 57) at ff_hot |
+| estimate_gain_margin | loop_estimate | ff_hot | met on the schematic | 27.40279 dB (at least 8) at ff_hot |
+| estimate_unity_gain_freq | loop_estimate | ff_hot | met on the schematic | 3.764811 MHz (at least 1.5) at ff_hot |
+| estimate_dc_gain | loop_estimate | ff_hot | met on the schematic | 112.468 dB (at least 80) at ff_hot |
+| estimate_closed_loop_ring | loop_estimate | ff_hot | met on the schematic | 5.6992e-06 mV (at most 0.05) at ff_hot |
 
 ## 4 Failed runs
 
@@ -254,4 +270,4 @@ Every run finished.
 
 ## 5 Operating points
 
-In the runs below the operating point did not converge, and ngspice fell back to a transient op, which can settle in another state: loop at ss_lo, psrr at ss_lo, step at ss_lo, trim at ss_lo, trim at ff_lv, trim at ss_hot, trim at ff_cold, loop_estimate at ss_lo.
+In the runs below the operating point did not converge, and ngspice fell back to a transient op, which can settle in another state: step at ss_lo, psrr at ff_cold, step at ff_cold.
