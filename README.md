@@ -53,14 +53,23 @@ The IP is used through the ports of twiller, as listed below. inp is normally ti
 
 ## 3 Building and testing
 
-The project needs the tools of this machine's image: xschem, ngspice, Icarus Verilog, Python 3 and `signoff`, the project's sign-off command, with the SKY130 kit under PDK_ROOT. Only a run of `signoff` that ends in SIGNOFF PASS is signed off.
+The project needs the tools of this machine's image: xschem, ngspice, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off command, with the SKY130 kit under PDK_ROOT. Only a run of `signoff` that ends in SIGNOFF PASS is signed off.
 
 ```
 make sim     # builds everything and runs the whole circuit at tt
 make test    # builds everything and runs the tests that CI runs
 ```
 
-`make` alone builds the netlists from the xschem sheets and the trim search for d_cosim into build/. CI runs `.ci/run`, which calls `make test` and then `signoff run` on each configuration in signoff/.
+`make` alone builds the netlists from the xschem sheets, the trim search for d_cosim and the drawn ota (build/layout/ota.gds). CI runs `.ci/run`, which calls `make test` and then `signoff run` on each configuration in signoff/: twiller.toml for the whole buffer, in which the ota is simulated from its extraction, and ota.toml for the drawn ota alone (DRC, LVS, extraction and its four locked rows).
+
+The sweeps below run outside CI and write their records into doc/records/.
+
+| command | runs | record |
+|---|---|---|
+| `make crossings` | the benches at the four crossings of the specified ranges, and the loop with estimated layout loads on the sheet at seven corners | crossings.md |
+| `make mismatch` | offset, cal_pos and cal_neg over 30 fixed-seed samples at tt, ss_cold and ff_hot | mismatch.md |
+| `make headroom` | Vds less Vdsat of every OTA device on the sheet at seven corners | headroom.md |
+| `make plots` | the layout plot doc/ota_layout.png | |
 
 ## 4 Sources
 
@@ -70,8 +79,10 @@ The sources are arranged by view, as listed below.
 |---|---|
 | xschem/ | leaf sheets, written by the scripts beside them, with the kit's xschemrc |
 | netlist/ | twiller_analog and twiller, hand-written |
+| layout/ | the Magic script that draws the ota with its trim DAC, and the plot script |
 | rtl/ | trim_sar and its d_cosim wrapper |
 | bench/ | one ngspice deck per bench |
-| tests/ | pytest tests of the sheets and of the benches' measures, with tests/cases/ |
-| signoff/ | the configuration, the copied limits and the pending list |
-| doc/ | design review table and design notes |
+| sweeps/ | the crossings configuration and the record scripts |
+| tests/ | pytest tests of the sheets, the benches' measures and the record scripts, with tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations, the copied limits and the pending list |
+| doc/ | design review table, design notes, records and the layout plot |

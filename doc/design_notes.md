@@ -115,3 +115,17 @@ Driving the NAND latch from the StrongARM nodes loaded them differently in each 
 ### 5.1 Double clocking through the bridge
 
 The adc_bridge reports x between its thresholds, and Icarus counts both 0 to x and x to 1 as rising edges, so the search ran twice as fast and ended at code 0. The d_cosim wrapper holds each input at its last known level while it is x.
+
+## 6 Layout
+
+### 6.1 Fingers in another model bin
+
+The sheet drew the input and feed-forward pairs as single 20 um devices, while the layout draws them in 5 um units, which the kit models with another bin. An early finger split of the drawn ota also put the extracted loop at ss_cold into a collapsed state, and two 10 um fingers of the feed-forward pair stalled the ff_hot transient. The pairs are four units of 5 um in the layout and nf=4 in the sheet, and the mirror has nf=2 in both, so the schematic and the extraction use the same bins. Every other device is drawn in fingers of 7 um or more, which stay in the bin of the sheet's device.
+
+### 6.2 res_high_po bends
+
+Magic extracts each bend of a snake resistor short, so RB came out at 211.4 um against 215 um. Each segment is drawn 2.6 squares longer per bend. RD drawn as one straight segment broke the minimum local-interconnect area at its contacts, and as three segments its end missed the drop that joins it to Co2, so LVS split the net damp. It is drawn in five segments, as RB is.
+
+### 6.3 Plates of the MIM capacitors
+
+The bottom plate of a MIM capacitor carries about 36 fF to the substrate for a 48 um square. Cc now has its bottom plate on out, where the 100 pF load swamps it, instead of on vc. CB keeps its bottom plate on pgate, because V2 is the node that sets the complex pair.
