@@ -106,7 +106,7 @@ The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, and the
    * - R3-1
      - At ff, 1.62 V, 105 C and at ss, -40 C with low passives the phase margin was 56 to 57 degrees on the schematic and 55 degrees with an estimate of layout capacitance. The gain margin was 4.9 dB at ss_cold, on a resonant peak of the inner loop through Cc, MG2 and the output stage.
      - breaks phase_margin after extraction
-     - Co2 (1 pF) returns through RD (60 kOhm of res_high_po), the buffer sink carries 39 uA instead of 26 uA, and the feed-forward pair is folded into stage2_fold. Cc has its bottom plate on out. By signoff sim on commit e41dfb5 the phase margin is 74.8, 77.4 and 68.0 degrees and the gain margin 28.1, 17.9 and 27.9 dB at tt, ss_cold and ff_hot. make crossings gives 71.7 to 75.8 degrees and 14.0 to 29.8 dB at the four crossings, and 67.1 to 77.2 degrees and 12.1 to 27.0 dB with the estimate at all seven corners.
+     - Co2 (1 pF) returns through RD (60 kOhm of res_high_po), the buffer sink carries 39 uA instead of 26 uA, and the feed-forward pair is folded into stage2_fold. Cc has its bottom plate on out. On the sheet the phase margin is 74.8, 77.5 and 68.1 degrees and the gain margin 28.9, 18.5 and 28.3 dB at tt, ss_cold and ff_hot, and on the drawn ota in the CI run of commit cc050c8 71.2, 75.1 and 61.1 degrees and 30.3, 15.7 and 29.6 dB. make crossings on the drawn ota gives 66.2 to 73.0 degrees and 9.7 to 31.2 dB at the four crossings, so the project's 10 dB row is missed at ss_lo and listed as pending, and the sheet with the estimate gives 67.2 to 77.2 degrees and 12.5 to 25.9 dB at all seven corners.
      - loop bench rows gain_margin (10 dB) and phase_margin_1v62 at every corner; make crossings (doc/records/crossings.md)
    * - R3-2
      - At ss_cold the feed-forward pair's MFN had 39 mV of Vds against 40 mV of Vdsat, and MS2 and MB8 were in triode.
@@ -116,12 +116,12 @@ The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, and the
    * - R3-3
      - The trim range was +23.9 and -24.1 mV at tt and 22.7 mV at ff_hot, so cal_neg failed for parts below about -7 mV of untrimmed offset, and the MSB carry was not monotonic at ss_cold.
      - breaks function and the calibration rows for some parts
-     - Each bit's cascode grows with its weight and MDR is 1.0/13. The trim bench gives 38.9 mV at tt and 32.2 to 45.8 mV at the crossings, with carries of 0.87 to 1.07 LSB. The range is set by the 6.4 mV untrimmed sigma at ss_cold (design note 1.14), which grew from 4.2 mV with the headroom fixes (design note 1.13).
+     - Each bit's cascode grows with its weight and MDR is 1.0/13. The trim bench gives 38.9, 34.2 and 43.1 mV at tt, ss_cold and ff_hot and 32.4 to 45.7 mV at the crossings on the drawn ota, with carries of 0.91 to 0.98 LSB. The range is set by the 6.4 mV untrimmed sigma at ss_cold (design note 1.14), which grew from 4.2 mV with the headroom fixes (design note 1.13).
      - trim bench rows trim_range, trim_carry_min and trim_carry_max at every corner; make mismatch (doc/records/mismatch.md)
    * - R3-4
      - After power-up at ss_cold the output rang for about 6 us near 2.5 MHz, close to the first decision at 18 us.
      - risk to function
-     - The damped complex pair (R3-1) settles faster. The start-up bench prints out_settle_us from rest and from out held at vdd and at vss, 5.7 to 7.4 us at the crossings in make crossings.
+     - The damped complex pair (R3-1) settles faster. The start-up bench prints out_settle_us from rest and from out held at vdd and at vss, 5.3 to 7.8 us at the three corners and 5.9 to 8.1 us at the crossings on the drawn ota.
      - startup bench row out_settle (16 us) at every corner
    * - R3-5
      - A collapsed state with out at vdd and the fold nodes near 0.33 V had no known cause.

@@ -17,24 +17,45 @@ twiller is a self-calibrating 0.9 V reference buffer for SKY130 mixed-signal chi
 
 ## 1 Results
 
-The table below gives every binding figure of the specification on the schematic, with estimated wire loads and junction areas, at the three corners. The figures come from the run of `signoff run signoff/twiller.toml` of 24 December 2026 on this tree, which ended SIGNOFF OPEN. Nothing here is from an extracted layout, since the OTA is not drawn yet.
+The OTA with its trim DAC is drawn (doc/ota_layout.png, 96,065 um2 bounding box), DRC and LVS clean, and every bench of the whole buffer simulates its capacitance-only extraction, while the bias, switch and latch stay schematic. The table below gives every binding figure of the specification at the three corners. The figures come from the `.ci/run` of 25 December 2026 on commit cc050c8 in a clean clone with an empty HOME, which ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/twiller.toml, open only on the rows of the model, the logic bench and the flow. signoff labels the rows of its models configuration "on the schematic", but the ota in them is its extraction.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| phase margin (deg) | at least 55 | 74.0 | 66.4 | 66.9 |
-| unity-gain frequency (MHz) | at least 1.5 | 2.59 | 1.87 | 3.11 |
-| DC open-loop gain (dB) | at least 80 | 109.2 | 105.7 | 112.2 |
-| rejection at 1 kHz (dB) | at least 50 | 75.2 | 81.5 | 61.0 |
-| settling of a 200 mV step to 1% (us) | at most 2 | 0.38 | 0.74 | 0.34 |
-| offset 150 us after enable, +15 mV injected (mV) | within 1 | 0.33 | 0.11 | 0.33 |
-| offset 150 us after enable, -15 mV injected (mV) | within 1 | 0.25 | 0.27 | 0.35 |
-| offset 150 us after enable, nothing injected (mV) | within 1 | 0.31 | 0.08 | 0.01 |
-| supply current (uA) | at most 300 | 198.6 | | |
-| bias start-up after enable (us) | at most 10 | 0.43 | 0.67 | 0.28 |
+| phase margin (deg) | at least 55 | 71.2 | 75.1 | 61.1 |
+| unity-gain frequency (MHz) | at least 1.5 | 2.74 | 1.89 | 3.72 |
+| DC open-loop gain (dB) | at least 80 | 108.9 | 105.4 | 112.0 |
+| rejection at 1 kHz (dB) | at least 50 | 83.4 | 81.6 | 63.6 |
+| settling of a 200 mV step to 1% (us) | at most 2 | 0.26 | 0.48 | 0.21 |
+| offset 150 us after enable, +15 mV injected (mV) | within 1 | 0.22 | 0.05 | 0.57 |
+| offset 150 us after enable, -15 mV injected (mV) | within 1 | 0.40 | 0.10 | 0.32 |
+| offset 150 us after enable, nothing injected (mV) | within 1 | 0.28 | 0.31 | 0.42 |
+| supply current (uA) | at most 300 | 256.0 | | |
+| bias start-up after enable (us) | at most 10 | 0.43 | 0.68 | 0.28 |
+| trim range (mV) | at least 20 | 38.9 | 34.2 | 43.1 |
 
-Over 5 fixed-seed mismatch samples at tt the calibrated offset is 0.02 to 0.17 mV with +15 mV injected and 0.08 to 0.20 mV with -15 mV. The untrimmed offset has a sigma of 4.2 mV over 30 samples, in the same run and again after the offset bench took its operating point with en high. The stretch rows give 44 to 59 dB of rejection at 100 kHz, and 154 to 183 nV/rtHz of input noise at 100 kHz, which misses the stretch limit of 60 nV/rtHz. The noise figure is an estimate from .noise.
+The project's own rows in the same run are listed below.
 
-Every row at every corner is printed by the same run, and `signoff/pending` lists what is not built or not met yet: the Python model, the logic bench and flow, the layout with its extracted rows, the planted faults and the open design cases.
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain margin (dB) | at least 10 | 30.3 | 15.7 | 29.6 |
+| phase margin at 1.62 V (deg) | at least 55 | 70.7 | 75.1 | 60.8 |
+| rejection at 1 kHz at 1.62 V (dB) | at least 50 | 80.6 | 81.6 | 63.7 |
+| output within 1% of ref after enable (us) | at most 16 | 7.2 | 7.8 | 5.3 |
+| smallest and largest trim carry step (LSB) | 0.5 to 1.5 | 0.92, 0.97 | 0.92, 0.98 | 0.93, 0.97 |
+| closed-loop ring 4 us after a 5 mV step (mV) | at most 0.05 | 1.1e-5 | 1.3e-5 | 6.6e-6 |
+
+Over 5 fixed-seed mismatch samples at tt the calibrated offset is 0.19 to 0.58 mV with +15 mV injected and 0.14 to 0.56 mV with -15 mV. The untrimmed offset has a sigma of 6.7 mV over 30 samples. The stretch rows give 55 to 61 dB of rejection at 100 kHz, and 216 to 271 nV/rtHz of input noise at 100 kHz, which misses the stretch limit of 60 nV/rtHz. The noise figure is an estimate from .noise.
+
+The AC figures of the sheet and of the extraction are compared below. The sheet's figures come from `signoff sim signoff/twiller.toml loop` and `psrr` with --schematic on the same tree.
+
+| figure | tt sheet | tt drawn | ss_cold sheet | ss_cold drawn | ff_hot sheet | ff_hot drawn |
+|---|---|---|---|---|---|---|
+| phase margin (deg) | 74.8 | 71.2 | 77.5 | 75.1 | 68.1 | 61.1 |
+| gain margin (dB) | 28.9 | 30.3 | 18.5 | 15.7 | 28.3 | 29.6 |
+| unity-gain frequency (MHz) | 2.72 | 2.74 | 1.89 | 1.89 | 3.73 | 3.72 |
+| rejection at 1 kHz (dB) | 84.9 | 83.4 | 77.4 | 81.6 | 66.4 | 63.6 |
+
+The crossings of the specified ranges, the mismatch sweeps and the headroom of every OTA device are recorded in doc/records/. At the crossing ss_lo (ss, -40 C, 1.62 V, low passives) the drawn ota has 9.7 dB of gain margin, short of the project's own 10 dB row, and `signoff/pending` lists it with the model, logic and flow rows, the planted faults that wait for them, and the open design cases.
 
 ## 2 Ports
 
