@@ -62,7 +62,7 @@ Widening the NMOS mirror to 4/2 and raising the buffer and fold currents took th
 
 ### 1.14 Trim range and MSB carry
 
-The first cut's range was +23.9 and -24.1 mV at tt and 22.7 mV at ff_hot, and one 0.42/1 cascode carried all 64 units of bit 6, so the 63/64 carry stepped 0.1 to 0.3 LSB and went negative at ss_cold. Each bit's cascode now grows with its weight (W = 0.42 um times 2^bit), which brings every carry to 0.9 to 1.0 LSB. The range scales with kT/q, so it is smallest at the cold corners. MDR is 1.0/13, which gives 34 mV at ss_cold, enough for 15 mV plus three times the 6.4 mV sigma there, 39 mV at tt and 43 mV at ff_hot, with an LSB of 0.68 mV at ff_hot.
+The first cut's range was +23.9 and -24.1 mV at tt and 22.7 mV at ff_hot, and one 0.42/1 cascode carried all 64 units of bit 6, so the 63/64 carry stepped 0.1 to 0.3 LSB and went negative at ss_cold. Each bit's cascode now grows with its weight (W = 0.42 um times 2^bit), which brings every carry to 0.9 to 1.0 LSB. The range scales with kT/q, so it is smallest at the cold corners. MDR is 1.0/13, which gives 34 mV at ss_cold, 39 mV at tt and 43 mV at ff_hot, with an LSB of 0.68 mV at ff_hot. On the sheet that covers 15 mV plus three times the 6.4 mV sigma at ss_cold. The drawn ota has a sigma of 7.7 mV at ss_cold (make mismatch), so there the range covers 15 mV plus 2.5 sigma, and the case is listed as pending. A wider range would raise the LSB at ff_hot towards the 1 mV limit of the residual.
 
 ## 2 Benches
 
