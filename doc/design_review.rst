@@ -116,7 +116,7 @@ The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, and the
    * - R3-3
      - The trim range was +23.9 and -24.1 mV at tt and 22.7 mV at ff_hot, so cal_neg failed for parts below about -7 mV of untrimmed offset, and the MSB carry was not monotonic at ss_cold.
      - breaks function and the calibration rows for some parts
-     - Each bit's cascode grows with its weight and MDR is 1.0/13. The trim bench gives 38.9, 34.2 and 43.1 mV at tt, ss_cold and ff_hot and 32.4 to 45.7 mV at the crossings on the drawn ota, with carries of 0.91 to 0.98 LSB. The range was set for the sheet's 6.4 mV untrimmed sigma at ss_cold (design note 1.14), which grew from 4.2 mV with the headroom fixes (design note 1.13). The drawn ota has 7.7 mV there, so the range covers 15 mV plus 2.5 sigma at ss_cold, which stays listed as pending.
+     - Each bit's cascode grows with its weight and MDR is 1.0/13. The trim bench gives 38.9, 34.2 and 43.1 mV at tt, ss_cold and ff_hot and 32.4 to 45.7 mV at the crossings on the drawn ota, with carries of 0.91 to 0.98 LSB. The range was set for the sheet's 6.4 mV untrimmed sigma at ss_cold (design note 1.14), which grew from 4.2 mV with the headroom fixes (design note 1.13). The drawn ota has 7.7 mV there, so the range covers 15 mV plus 2.5 sigma at ss_cold, and in make mismatch two of 30 samples at ss_cold end at code 0 with -1.18 and -3.32 mV and one at tt ends at 1.09 mV. Both cases stay listed as pending.
      - trim bench rows trim_range, trim_carry_min and trim_carry_max at every corner; make mismatch (doc/records/mismatch.md)
    * - R3-4
      - After power-up at ss_cold the output rang for about 6 us near 2.5 MHz, close to the first decision at 18 us.

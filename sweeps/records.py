@@ -297,6 +297,7 @@ def mismatch_record(folder, runs, samples, command):
         lines += table(["sample", "seed"] + names + ["run"], body)
         judged = [f"{row['name']}: {verdict(row)}, {row['text']}" for row in printed["rows"]]
         lines += [f"signoff judged: {'; '.join(judged) if judged else 'no row'}.", ""]
+        failed += [f"{row['name']} at {run}: {verdict(row)}" for row in printed["rows"] if not row_passed(row)]
         if printed["failure"]:
             lines += [f"The sim failed: {printed['failure']}.", ""]
             failed.append(run)

@@ -44,7 +44,7 @@ The project's own rows in the same run are listed below.
 | smallest and largest trim carry step (LSB) | 0.5 to 1.5 | 0.92, 0.97 | 0.92, 0.98 | 0.93, 0.97 |
 | closed-loop ring 4 us after a 5 mV step (mV) | at most 0.05 | 1.1e-5 | 1.3e-5 | 6.6e-6 |
 
-Over 5 fixed-seed mismatch samples at tt the calibrated offset is 0.19 to 0.58 mV with +15 mV injected and 0.14 to 0.56 mV with -15 mV. The untrimmed offset has a sigma of 6.7 mV over 30 samples. The stretch rows give 55 to 61 dB of rejection at 100 kHz, and 216 to 271 nV/rtHz of input noise at 100 kHz, which misses the stretch limit of 60 nV/rtHz. The noise figure is an estimate from .noise.
+Over 5 fixed-seed mismatch samples at tt the calibrated offset is 0.19 to 0.58 mV with +15 mV injected and 0.14 to 0.56 mV with -15 mV. The untrimmed offset has a sigma of 6.7 mV over 30 samples. Over 30 samples at each corner (make mismatch, doc/records/mismatch.md) the untrimmed sigma is 6.7, 7.7 and 5.7 mV at tt, ss_cold and ff_hot, and cal_neg misses the 1 mV limit in one sample at tt (1.09 mV) and two at ss_cold, where the trim range runs out at code 0 (-1.18 and -3.32 mV). These stay on the pending list. The stretch rows give 55 to 61 dB of rejection at 100 kHz, and 216 to 271 nV/rtHz of input noise at 100 kHz, which misses the stretch limit of 60 nV/rtHz. The noise figure is an estimate from .noise.
 
 The AC figures of the sheet and of the extraction are compared below. The sheet's figures come from `signoff sim signoff/twiller.toml loop` and `psrr` with --schematic on the same tree.
 
