@@ -2,7 +2,7 @@
 
 Vds less Vdsat of every MOS device of the OTA and its trim DAC was read at the operating point of the loop bench (unity gain, code 64, 100 pF) by `signoff sim sweeps/crossings.toml headroom --schematic`. A device that must saturate and has less than 50 mV is marked LOW. ngspice gives both voltages of a PMOS as positive numbers, and the record takes magnitudes, so either sign convention gives the same headroom.
 
-The record was made by `make headroom` on 2026-12-25 at 02:51 UTC from commit af60b6526b5f of branch main of the project, and the runs took 0 minutes. Every figure is as signoff printed it or as ngspice wrote it in the run's log, which signoff keeps in its run folder.
+The record was made by `make headroom` on 2026-12-25 at 05:13 UTC from commit f49aa295ee37 of branch main of the project, and the runs took 0 minutes. Every figure is as signoff printed it or as ngspice wrote it in the run's log, which signoff keeps in its run folder.
 
 ## 1 Operating point
 
@@ -13,7 +13,7 @@ The output and reference at each corner are listed below. A corner whose output 
 | tt | 0.8997 | 0.9000 | op | working |
 | ss_cold | 0.9003 | 0.9000 | op | working |
 | ff_hot | 0.8991 | 0.9000 | op | working |
-| ss_lo | 0.9002 | 0.9000 | transient op | working |
+| ss_lo | 0.9002 | 0.9000 | op | working |
 | ff_lv | 0.8993 | 0.9000 | op | working |
 | ss_hot | 0.8999 | 0.9000 | op | working |
 | ff_cold | 0.8994 | 0.9000 | op | working |
@@ -31,7 +31,7 @@ The devices below work as switches or in triode by design and are not flagged.
 | xdac.xmip*, xdac.xmin* | 28 | bit inverters of the trim DAC, switching rail to rail |
 | xdac.xmsl*, xdac.xmsr* | 14 | steering switches of the trim DAC, fully on or off by their bit |
 | xmb4, xmb8 | 2 | current sources of the diodes that set pcascode and buffer_cascode; at the edge of triode they move those levels by a few millivolts and carry no signal |
-| xdac.xmc6 | 1 | bit 6 cascode, 40 mV at ss_hot only, where the carry steps still measure 0.9 LSB in the trim bench |
+| xdac.xmc6 | 1 | bit 6 cascode, 40 mV at ss_hot only, where the three carries of the trim bench measure 0.87 to 0.97 LSB |
 
 ## 4 Every device
 
@@ -51,41 +51,41 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 | xmb10 | nfet | 512 | 583 | 437 | 590 | 426 | 460 | 559 |  |
 | xmb11 | pfet | 657 | 551 | 715 | 481 | 487 | 360 | 931 |  |
 | xmb12 | nfet | 602 | 668 | 539 | 680 | 518 | 570 | 631 |  |
-| xmt | nfet | 244 | 250 | 219 | 219 | 270 | 211 | 270 |  |
-| xm1a | nfet | 1049 | 1012 | 1050 | 1001 | 733 | 780 | 1309 |  |
-| xm1b | nfet | 1049 | 1012 | 1051 | 1000 | 733 | 781 | 1309 |  |
-| xmtl | pfet | 128 | 93 | 182 | 95 | 164 | 142 | 114 |  |
+| xmt | nfet | 245 | 250 | 220 | 219 | 270 | 211 | 271 |  |
+| xm1a | nfet | 1050 | 1013 | 1051 | 1001 | 734 | 782 | 1309 |  |
+| xm1b | nfet | 1050 | 1013 | 1052 | 1001 | 734 | 782 | 1309 |  |
+| xmtl | pfet | 128 | 93 | 181 | 95 | 164 | 142 | 114 |  |
 | xmtr | pfet | 128 | 93 | 182 | 95 | 164 | 142 | 114 |  |
-| xmcl | pfet | 691 | 647 | 671 | 577 | 460 | 398 | 968 |  |
-| xmcr | pfet | 677 | 565 | 750 | 505 | 492 | 415 | 928 |  |
-| xmncl | nfet | 269 | 369 | 145 | 352 | 182 | 150 | 366 |  |
-| xmnl | nfet | 104 | 140 | 61 | 141 | 68 | 105 | 104 |  |
+| xmcl | pfet | 685 | 640 | 665 | 569 | 455 | 391 | 961 |  |
+| xmcr | pfet | 677 | 565 | 751 | 505 | 492 | 416 | 928 |  |
+| xmncl | nfet | 276 | 376 | 151 | 360 | 187 | 157 | 373 |  |
+| xmnl | nfet | 104 | 139 | 62 | 140 | 69 | 105 | 103 |  |
 | xmncr | nfet | 283 | 450 | 65 | 424 | 150 | 132 | 406 |  |
-| xmnr | nfet | 104 | 140 | 57 | 142 | 67 | 105 | 104 |  |
-| xmrp | nfet | 216 | 342 | 61 | 316 | 107 | 74 | 334 |  |
+| xmnr | nfet | 104 | 139 | 58 | 141 | 68 | 104 | 104 |  |
+| xmrp | nfet | 216 | 342 | 61 | 317 | 107 | 74 | 334 |  |
 | xmrpc | nfet | 893 | 760 | 988 | 727 | 710 | 682 | 1101 |  |
 | xmrps | nfet | 85 | 81 | 91 | 90 | 71 | 104 | 69 |  |
-| xmg1 | nfet | 216 | 342 | 61 | 316 | 107 | 74 | 334 |  |
+| xmg1 | nfet | 216 | 342 | 61 | 317 | 107 | 74 | 334 |  |
 | xmgc1 | nfet | 893 | 761 | 987 | 727 | 710 | 682 | 1101 |  |
-| xmg2 | nfet | 216 | 342 | 61 | 316 | 107 | 74 | 334 |  |
-| xmgc2 | nfet | 886 | 776 | 959 | 736 | 692 | 664 | 1105 |  |
+| xmg2 | nfet | 216 | 342 | 61 | 317 | 107 | 74 | 334 |  |
+| xmgc2 | nfet | 886 | 776 | 959 | 735 | 692 | 664 | 1105 |  |
 | xmgs | nfet | 85 | 81 | 91 | 90 | 72 | 103 | 69 |  |
 | xm2 | nfet | 442 | 189 | 713 | 147 | 397 | 305 | 588 |  |
 | xmp2d | pfet | 1031 | 1154 | 888 | 1160 | 879 | 913 | 1131 |  |
-| xmp2o | pfet | 134 | 51 | 248 | 61 | 201 | 170 | 101 |  |
-| xmp2i | pfet | 122 | 68 | 195 | 76 | 167 | 146 | 99 |  |
-| xmp2c | pfet | 722 | 640 | 756 | 584 | 509 | 458 | 973 |  |
-| xms2c | nfet | 242 | 392 | 53 | 356 | 130 | 85 | 372 |  |
+| xmp2o | pfet | 134 | 51 | 248 | 62 | 201 | 170 | 101 |  |
+| xmp2i | pfet | 122 | 68 | 195 | 77 | 167 | 146 | 99 |  |
+| xmp2c | pfet | 722 | 640 | 756 | 582 | 509 | 458 | 973 |  |
+| xms2c | nfet | 242 | 392 | 53 | 358 | 130 | 85 | 372 |  |
 | xms2 | nfet | 75 | 66 | 90 | 77 | 63 | 100 | 56 |  |
-| xmft | nfet | 227 | 233 | 201 | 202 | 254 | 189 | 257 |  |
-| xmfp | nfet | 1058 | 1044 | 1037 | 1025 | 731 | 780 | 1326 |  |
-| xmfn | nfet | 1344 | 1229 | 1457 | 1238 | 1086 | 1129 | 1555 |  |
+| xmft | nfet | 228 | 233 | 203 | 202 | 254 | 190 | 258 |  |
+| xmfp | nfet | 1058 | 1044 | 1038 | 1025 | 732 | 781 | 1326 |  |
+| xmfn | nfet | 1344 | 1229 | 1457 | 1239 | 1087 | 1130 | 1555 |  |
 | xmon | nfet | 803 | 837 | 756 | 828 | 778 | 768 | 831 |  |
-| xmop | pfet | 788 | 639 | 930 | 627 | 592 | 581 | 993 |  |
+| xmop | pfet | 788 | 639 | 930 | 626 | 592 | 581 | 993 |  |
 | xmqp | pfet | 934 | 1069 | 782 | 1076 | 769 | 808 | 1042 |  |
 | xmqn | nfet | 568 | 340 | 786 | 299 | 501 | 429 | 710 |  |
 | xmdr | pfet | 125 | 82 | 186 | 95 | 154 | 139 | 107 |  |
-| xmdrc | pfet | 883 | 749 | 985 | 702 | 718 | 649 | 1115 |  |
+| xmdrc | pfet | 883 | 749 | 985 | 701 | 718 | 649 | 1115 |  |
 | xdac.xmr0 | nfet | 453 | 538 | 364 | 546 | 351 | 403 | 495 |  |
 | xdac.xmr1 | nfet | 453 | 538 | 364 | 546 | 351 | 403 | 495 |  |
 | xdac.xmr2 | nfet | 453 | 538 | 364 | 546 | 351 | 403 | 495 |  |
@@ -106,7 +106,7 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 | xdac.xmin0a | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
 | xdac.xmip0b | pfet | 1755 | 1586 | 1909 | 1586 | 1555 | 1564 | 1944 | exception |
 | xdac.xmin0b | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
-| xdac.xmsl0 | nfet | 349 | 542 | 125 | 529 | 140 | 283 | 412 | exception |
+| xdac.xmsl0 | nfet | 349 | 542 | 125 | 529 | 140 | 283 | 413 | exception |
 | xdac.xmsr0 | nfet | 349 | 542 | 124 | 529 | 139 | 282 | 413 | exception |
 | xdac.xmc0 | nfet | 539 | 398 | 624 | 340 | 411 | 198 | 839 |  |
 | xdac.xmu0_0 | nfet | 482 | 361 | 651 | 409 | 550 | 612 | 383 |  |
@@ -151,7 +151,7 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 | xdac.xmin4b | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
 | xdac.xmsl4 | nfet | 443 | 622 | 237 | 612 | 249 | 390 | 492 | exception |
 | xdac.xmsr4 | nfet | 440 | 621 | 232 | 610 | 246 | 385 | 491 | exception |
-| xdac.xmc4 | nfet | 455 | 314 | 539 | 252 | 327 | 104 | 773 |  |
+| xdac.xmc4 | nfet | 455 | 314 | 539 | 253 | 327 | 104 | 773 |  |
 | xdac.xmu4_0 | nfet | 474 | 370 | 625 | 418 | 523 | 604 | 369 |  |
 | xdac.xmu4_1 | nfet | 474 | 370 | 625 | 418 | 523 | 604 | 369 |  |
 | xdac.xmu4_2 | nfet | 474 | 370 | 625 | 418 | 523 | 604 | 369 |  |
@@ -172,7 +172,7 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 | xdac.xmin5a | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
 | xdac.xmip5b | pfet | 1755 | 1586 | 1909 | 1586 | 1555 | 1564 | 1944 | exception |
 | xdac.xmin5b | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
-| xdac.xmsl5 | nfet | 470 | 647 | 268 | 637 | 280 | 421 | 515 | exception |
+| xdac.xmsl5 | nfet | 470 | 647 | 268 | 637 | 280 | 422 | 515 | exception |
 | xdac.xmsr5 | nfet | 465 | 644 | 261 | 634 | 275 | 412 | 513 | exception |
 | xdac.xmc5 | nfet | 428 | 290 | 508 | 227 | 297 | 73 | 750 |  |
 | xdac.xmu5_0 | nfet | 474 | 370 | 624 | 418 | 523 | 604 | 369 |  |
@@ -212,7 +212,7 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 | xdac.xmip6b | pfet | -762 | -540 | -930 | -540 | -758 | -754 | -737 | exception |
 | xdac.xmin6b | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
 | xdac.xmsl6 | nfet | 491 | 668 | 290 | 657 | 303 | 439 | 537 | exception |
-| xdac.xmsr6 | nfet | 500 | 673 | 302 | 665 | 313 | 456 | 541 | exception |
+| xdac.xmsr6 | nfet | 500 | 673 | 302 | 664 | 313 | 456 | 541 | exception |
 | xdac.xmc6 | nfet | 399 | 264 | 474 | 200 | 265 | 40 | 725 | exception |
 | xdac.xmu6_0 | nfet | 474 | 370 | 624 | 418 | 522 | 603 | 369 |  |
 | xdac.xmu6_1 | nfet | 474 | 370 | 624 | 418 | 522 | 603 | 369 |  |
