@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_records.py  known answers for the sweep records
 # ----------------------------------------------------------------------
+import shutil
 import sys
 
 import pytest
@@ -123,6 +124,18 @@ def test_mismatch_record_gives_signoffs_sigma():
     assert "| tt | 0.8220823 | 2 |" in text
     assert "| 2 | 2 | failed | no vos_mv in the log |" in text
 
+
+
+def test_mismatch_record_counts_a_missed_row(tmp_path):
+    shutil.copytree(SWEEPS / "mismatch", tmp_path, dirs_exist_ok=True)
+    _, failed = records.mismatch_record(tmp_path, ["cal_pos.tt"], 2, "make mismatch")
+    assert not [item for item in failed if "MISSED" in item]
+    log = tmp_path / "cal_pos.tt.log"
+    log.write_text(log.read_text().replace(
+        "row offset_cal_pos_mismatch, met on the schematic: 0.1715 mV",
+        "row offset_cal_pos_mismatch, missed on the schematic: 1.1715 mV"))
+    _, failed = records.mismatch_record(tmp_path, ["cal_pos.tt"], 2, "make mismatch")
+    assert "offset_cal_pos_mismatch at cal_pos.tt: MISSED (missed on the schematic)" in failed
 
 # ---- headroom --------------------------------------------------------
 @pytest.mark.parametrize("vds, vdsat", [(0.4, 0.15), (-0.4, -0.15), (-0.4, 0.15), (0.4, -0.15)])
