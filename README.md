@@ -17,7 +17,7 @@ twiller is a self-calibrating 0.9 V reference buffer for SKY130 mixed-signal chi
 
 ## 1 Results
 
-The OTA with its trim DAC is drawn (doc/ota_layout.png, 96,065 um2 bounding box), DRC and LVS clean, and every bench of the whole buffer simulates its capacitance-only extraction, while the bias, switch and latch stay schematic. The table below gives every binding figure of the specification at the three corners. The figures come from the `.ci/run` of 25 December 2026 on commit cc050c8 in a clean clone with an empty HOME, which ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/twiller.toml, open only on the rows of the model, the logic bench and the flow. signoff labels the rows of its models configuration "on the schematic", but the ota in them is its extraction.
+The OTA with its trim DAC is drawn (doc/ota_layout.png, 96,065 um2 bounding box), DRC and LVS clean, and every bench of the whole buffer simulates its capacitance-only extraction, while the bias, switch and latch stay schematic. The table below gives every binding figure of the specification at the three corners. The figures come from the `.ci/run` of 25 December 2026 on commit cc050c8 in a clean clone with an empty HOME, repeated on commit 8aa34b9 with the same figures, which ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/twiller.toml, open only on the rows of the model, the logic bench and the flow. signoff labels the rows of its models configuration "on the schematic", but the ota in them is its extraction.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

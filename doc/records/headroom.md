@@ -2,7 +2,7 @@
 
 Vds less Vdsat of every MOS device of the OTA and its trim DAC was read at the operating point of the loop bench (unity gain, code 64, 100 pF) by `signoff sim sweeps/crossings.toml headroom --schematic`. A device that must saturate and has less than 50 mV is marked LOW. ngspice gives both voltages of a PMOS as positive numbers, and the record takes magnitudes, so either sign convention gives the same headroom.
 
-The record was made by `make headroom` on 2026-12-25 at 05:13 UTC from commit f49aa295ee37 of branch main of the project, and the runs took 0 minutes. Every figure is as signoff printed it or as ngspice wrote it in the run's log, which signoff keeps in its run folder.
+The record was made by `make headroom` on 2026-12-25 at 05:30 UTC from commit 8aa34b9bb9f3 of branch main, with uncommitted changes to sweeps/headroom.toml of the project, and the runs took 0 minutes. Every figure is as signoff printed it or as ngspice wrote it in the run's log, which signoff keeps in its run folder.
 
 ## 1 Operating point
 
@@ -31,7 +31,7 @@ The devices below work as switches or in triode by design and are not flagged.
 | xdac.xmip*, xdac.xmin* | 28 | bit inverters of the trim DAC, switching rail to rail |
 | xdac.xmsl*, xdac.xmsr* | 14 | steering switches of the trim DAC, fully on or off by their bit |
 | xmb4, xmb8 | 2 | current sources of the diodes that set pcascode and buffer_cascode; at the edge of triode they move those levels by a few millivolts and carry no signal |
-| xdac.xmc6 | 1 | bit 6 cascode, 40 mV at ss_hot only, where the three carries of the trim bench measure 0.87 to 0.97 LSB |
+| xdac.xmc6 | 1 | bit 6 cascode, 40 mV at ss_hot only, where the three carries of the trim bench on the drawn ota measure 0.91 to 0.97 LSB |
 
 ## 4 Every device
 
