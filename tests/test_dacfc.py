@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------
+# test_dacfc.py  model's DACFC compensation against the closed forms
+# ----------------------------------------------------------------------
+import math
+import tomllib
+
+import pytest
+
+from measure import CASES
+from twiller import dacfc
+
+TOLERANCE = 0.02
+
+
+@pytest.fixture(scope="module")
+def case():
+    table = tomllib.loads((CASES / "model" / "dacfc_known_answer.toml").read_text())
+    stages = dacfc.Stages(**table["stages"], gmc=table["compensation"]["gmc"],
+                          gmf1=table["compensation"]["gmf1"])
+    return stages, table["compensation"]["phase_margin"], table["closed_form"]["miller_capacitor"]
+
+
+def test_miller_capacitor_meets_table_1(case):
+    stages, target, closed = case
+    assert dacfc.miller_capacitor(stages, target) == pytest.approx(closed, rel=TOLERANCE)
+
+
+def test_phase_margin_meets_eq_18(case):
+    stages, target, closed = case
+    assert dacfc.phase_margin(stages, closed) == pytest.approx(target, rel=TOLERANCE)
+
+
+def test_crossing_phase_margin_meets_eq_18(case):
+    stages, target, closed = case
+    assert dacfc.crossing_phase_margin(stages, closed) == pytest.approx(target, rel=TOLERANCE)
+
+
+def test_zeros_sit_on_the_complex_pair(case):
+    stages, _, closed = case
+    _, (zero, pair), (other_zero, _) = dacfc.factors(stages, closed)
+    numerator = [zero[0] * other_zero[0], zero[0] + other_zero[0], 1]
+    assert numerator == pytest.approx(pair, rel=TOLERANCE)
+
+
+def test_a_larger_miller_capacitor_raises_the_margin(case):
+    stages, _, closed = case
+    assert dacfc.phase_margin(stages, 1.2 * closed) > dacfc.phase_margin(stages, closed)
+
+
+def test_unreachable_margin_is_refused(case):
+    stages, _, _ = case
+    with pytest.raises(ValueError):
+        dacfc.miller_capacitor(stages, 179.0)

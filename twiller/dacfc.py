@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------
+# dacfc.py  reduced DACFC transfer function and compensation design
+# ----------------------------------------------------------------------
+"""Reduced form of the OTA's node equations.
+
+Eq. 17 of Grasso, Marano, Palumbo and Pennisi, "Single Miller capacitor
+frequency compensation techniques: Theoretical comparison and critical
+review" (Section 4.3), with its phase margin from Appendix A.
+"""
+import math
+from dataclasses import dataclass
+
+import control
+import numpy as np
+from scipy.optimize import brentq
+
+
+@dataclass
+class Stages:
+    gm1: float     # input stage
+    gm2: float     # second stage
+    gm3: float     # output stage
+    gmc: float     # current buffers of the Miller path
+    gmf1: float    # feed-forward into the second stage
+    co1: float     # first-stage output capacitance
+    co2: float     # second-stage output capacitance
+    cl: float      # load
+    a0: float      # DC gain, V/V
+
+
+def factors(stages, cc):
+    """Numerator and denominator polynomials of eq. 17, one pair per factor.
+
+    A(s) = A0/(1 + s/p1) * (1 + s Cc/(2 gmc)) / (1 + a1 s + a2 s^2)
+                         * (1 + s gmf1 Co1/(gm1 gm2)) / (1 + s Co1/gmc)
+    with A0 p1 = gm1/Cc.
+    """
+    st = stages
+    p1 = st.gm1 / (cc * st.a0)
+    a1 = st.gmc * st.co2 * st.cl * (3 * st.co1 - cc) / (st.gm2 * st.gm3 * st.co1 * cc)
+    a2 = st.co2 * st.cl / (st.gm2 * st.gm3)
+    return [
+        ([st.a0], [1 / p1, 1]),
+        ([cc / (2 * st.gmc), 1], [a2, a1, 1]),
+        ([st.gmf1 * st.co1 / (st.gm1 * st.gm2), 1], [st.co1 / st.gmc, 1]),
+    ]
+
+
+def eq17(stages, cc):
+    """A(s) of eq. 17 as a control transfer function."""
+    system = control.tf([1], [1])
+    for numerator, denominator in factors(stages, cc):
+        system = system * control.tf(numerator, denominator)
+    return system
+
+
+def phase_margin(stages, cc):
+    """Phase margin in degrees at the unity-gain frequency of the review, gm1/Cc.
+
+    Appendix A, eq. A2, summed over the factors of eq. 17.
+    """
+    omega = stages.gm1 / cc
+    phase = 180.0
+    for numerator, denominator in factors(stages, cc):
+        phase += np.degrees(np.angle(np.polyval(numerator, 1j * omega)))
+        phase -= np.degrees(np.angle(np.polyval(denominator, 1j * omega)))
+    return float(phase)
+
+
+def crossing_phase_margin(stages, cc):
+    """Phase margin in degrees where |A| of eq. 17 itself crosses 0 dB."""
+    _, margin, _, _, crossover, _ = control.stability_margins(eq17(stages, cc))
+    if not math.isfinite(margin) or not crossover > 0:
+        raise ValueError("eq. 17 has no unity-gain crossing")
+    return float(margin)
+
+
+def unity_gain_frequency(stages, cc):
+    _, _, _, _, crossover, _ = control.stability_margins(eq17(stages, cc))
+    return float(crossover) / (2 * math.pi)
+
+
+def miller_capacitor(stages, target_deg, low=1e-15, high=None):
+    """Cc that gives the target phase margin on eq. 17, the smallest if several do."""
+    high = high or 10 * stages.co1
+    grid = np.geomspace(low, high, 400)
+    error = [phase_margin(stages, cc) - target_deg for cc in grid]
+    for index in range(len(grid) - 1):
+        if error[index] < 0 <= error[index + 1]:
+            return brentq(lambda cc: phase_margin(stages, cc) - target_deg,
+                          grid[index], grid[index + 1], xtol=1e-20)
+    raise ValueError(f"no Cc between {low:g} F and {high:g} F gives {target_deg} degrees")
+
+
+# ---- where the node equations meet eq. 17 --------------------------------
+def from_node_equations(ota, a0):
+    """Eq. 17's stages and Cc from the fitted node equations.
+
+    Only the share k = gmc1/(gmc1 + gmc2) of the Miller current reaches V1,
+    so the Cc of eq. 17 is k cc and its buffer is the pair's joined gmc.
+    The output stage is both output devices, since pgate follows V2 above
+    the coupling corner, and Co2 is V2's own capacitance with the damping
+    capacitor and CB in series with pgate's.
+    """
+    share = ota["gmc1"] / (ota["gmc1"] + ota["gmc2"])
+    coupled = ota["cb"] * ota["cpg"] / (ota["cb"] + ota["cpg"])
+    stages = Stages(gm1=ota["gm1"], gm2=ota["gm2"], gm3=ota["gmn"] + ota["gmp"],
+                    gmc=ota["gmc1"] + ota["gmc2"], gmf1=ota["gmf1"], co1=ota["c1"],
+                    co2=ota["c2"] + ota["co2"] + coupled, cl=ota["cload"], a0=a0)
+    return stages, share * ota["cc"]
