@@ -16,6 +16,7 @@ XSCHEM_RUN := $(XSCHEM) -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem
 all: netlists subckts rtl layout
 
 include rtl/build.mk
+include flow/flow.mk
 
 # ---- tools -----------------------------------------------------------
 REQUIRED := $(XSCHEM) ngspice $(IVERILOG) $(SIGNOFF) $(PYTHON) $(MAGIC)
