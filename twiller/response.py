@@ -39,9 +39,10 @@ def margins(frequency, loop):
     """Unity-gain frequency (Hz), phase margin (deg) and gain margin (dB).
 
     The phase is unwrapped from the lowest frequency, where a negative
-    feedback loop sits between 0 and -180 degrees. The gain margin is read
-    where the phase first falls through -180 degrees above the unity-gain
-    frequency, or at the top of the sweep when it never does.
+    feedback loop sits between 0 and -180 degrees. The gain margin is the
+    least loop attenuation where the phase crosses -180 degrees (modulo 360)
+    above the unity-gain frequency, or that at the top of the sweep when it
+    never does.
     """
     frequency, loop = _checked(frequency, loop)
     gain_db = 20 * np.log10(np.abs(loop))
@@ -52,12 +53,18 @@ def margins(frequency, loop):
     if ugf is None:
         raise ResponseError("the loop gain never falls through 0 dB")
     phase_margin = 180 + _at(frequency, phase, ugf)
-    above = frequency > ugf
-    crossing, _ = _crossing(frequency[above], phase[above], -180.0)
-    if crossing is None:
-        gain_margin = -gain_db[-1]
-    else:
-        gain_margin = -_at(frequency, gain_db, crossing)
+
+    # Every crossing of -180 degrees modulo 360 above the unity-gain
+    # frequency counts, and the least margin among them is kept.
+    band = np.floor((phase + 180) / 360)
+    margins = []
+    for i in np.nonzero(band[1:] != band[:-1])[0]:
+        boundary = 360 * max(band[i], band[i + 1]) - 180
+        fraction = (boundary - phase[i]) / (phase[i + 1] - phase[i])
+        log_f = np.log(frequency[i]) + fraction * (np.log(frequency[i + 1]) - np.log(frequency[i]))
+        if np.exp(log_f) > ugf:
+            margins.append(-(gain_db[i] + fraction * (gain_db[i + 1] - gain_db[i])))
+    gain_margin = min(margins) if margins else -gain_db[-1]
     return ugf, phase_margin, gain_margin
 
 
