@@ -12,7 +12,7 @@ PYTHON     ?= python3
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_RUN := $(XSCHEM) -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlists subckts schematics layout plots sim test tools clean crossings mismatch headroom
+.PHONY: all netlists subckts schematics layout plots records sim test tools clean crossings mismatch headroom
 all: netlists subckts rtl layout
 
 include rtl/build.mk
@@ -66,10 +66,17 @@ build/layout/ota.gds: layout/ota.tcl
 	$(MAGIC_RUN) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
 	@grep -q '^ota: ' build/layout/ota.log && test -s $@ || { tail -20 build/layout/ota.log; echo "make: Magic did not draw ota"; exit 1; }
 
-plots: doc/ota_layout.png
+# ---- plots and model records ----------------------------------------
+# Both simulate what they show: the plots run the model, step and system
+# benches, and the records fit the model afresh at each corner.
+plots: all doc/ota_layout.png
+	$(PYTHON) plots/plots.py --out build/plots --doc doc
 
 doc/ota_layout.png: build/layout/ota.gds layout/plot.py
 	$(KLAYOUT_PY) layout/plot.py build/layout/ota.gds $@
+
+records: all
+	$(PYTHON) -m twiller.records --out build/records --record doc/records/model.md
 
 # ---- whole circuit at tt ---------------------------------------------
 sim: all
@@ -92,7 +99,7 @@ SWEEP_CORNERS    := tt ss_cold ff_hot $(CROSSINGS)
 CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=%.$(corner))) \
                     $(SWEEP_CORNERS:%=loop_estimate.%)
 HEADROOM_RUNS    := $(SWEEP_CORNERS:%=headroom.%)
-MISMATCH_BENCHES := offset cal_pos cal_neg
+MISMATCH_BENCHES := offset cal_pos cal_neg trim
 MISMATCH_CORNERS ?= tt ss_cold ff_hot
 SAMPLES          ?= 30
 MISMATCH_RUNS    := $(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_BENCHES:%=%.$(corner)))

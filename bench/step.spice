@@ -34,6 +34,11 @@ let settle_rise_us = (vecmax(rising * time) - 2u) * 1e6
 let settle_fall_us = (vecmax(falling * time) - 7u) * 1e6
 let settle_us = max(settle_rise_us, settle_fall_us)
 print settle_rise_us settle_fall_us settle_us
+
+* ---- waveform for the datasheet -------------------------------------------
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(step_source) v(out)
 .endc
 
 .end

@@ -46,4 +46,10 @@ let error_mv = (out_final - ref_final)*1000
 let code = 64*(bit6 gt half) + 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let done = done_level gt half
 print error_mv code done
+
+* ---- waveform for the datasheet -------------------------------------------
+set wr_singlescale
+set wr_vecnames
+wrdata whole_circuit.txt v(out) v(ref) v(done) v(xtwiller.trim6) v(xtwiller.trim5) v(xtwiller.trim4)
++ v(xtwiller.trim3) v(xtwiller.trim2) v(xtwiller.trim1) v(xtwiller.trim0)
 .endc

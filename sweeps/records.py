@@ -275,12 +275,14 @@ def mismatch_runs(folder, run, bench, corner, samples, figure):
 
 
 def mismatch_record(folder, runs, samples, command):
-    figures = {"offset": ["vos_mv"], "cal_pos": ["error_mv", "code", "done"], "cal_neg": ["error_mv", "code", "done"]}
+    figures = {"offset": ["vos_mv"], "cal_pos": ["error_mv", "code", "done"], "cal_neg": ["error_mv", "code", "done"],
+               "trim": ["range_mv", "lsb_mv", "carry_31_lsb", "carry_63_lsb", "carry_95_lsb"]}
     lines = header("twiller mismatch record",
-                   f"The offset bench and the two calibration benches were run over {samples} fixed-seed mismatch "
+                   f"The offset bench, the two calibration benches and the trim bench were run over {samples} fixed-seed mismatch "
                    "samples at each corner by `signoff sim signoff/twiller.toml BENCH --samples N`. Sample n "
                    "runs with seed n. vos_mv is the offset before trim at code 64, and error_mv the offset "
-                   "150 us after enable with the final code of the search.", command, started_at(folder))
+                   "150 us after enable with the final code of the search. range_mv and lsb_mv are the trim range "
+                   "and code step, and carry_N_lsb the output step from code N to N + 1 in LSB.", command, started_at(folder))
     failed = []
     sigma = []
     for number, run in enumerate(runs, 1):
