@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_sheets.py  generated sheets and their netlists
+# test_sheets.py  sheets and their netlists
 # ----------------------------------------------------------------------
 import re
 import subprocess
@@ -8,6 +8,7 @@ import sys
 import pytest
 
 from measure import ROOT
+from netlist_equal import compare
 
 SHEETS = ["bias", "ota", "trim_dac", "cal_switch", "latch"]
 
@@ -51,3 +52,59 @@ def test_ports_follow_the_upper_netlist(cell, ports):
     assert re.search(rf"(?m)^\*\*\.subckt {cell} (.*)$", netlist(cell))[1].strip() == ports
     upper = (ROOT / "netlist" / "twiller_analog.spice").read_text()
     assert re.search(rf"(?m)^x\w+ +(.*) {cell}$", upper)
+
+
+# ---- netlists against the generated sheets ------------------------------
+@pytest.mark.parametrize("cell", ["bias", "ota", "cal_switch", "latch"])
+def test_netlist_equals_the_generated_sheet(cell):
+    netlist(cell)
+    counts, differences = compare(ROOT / "tests" / "cases" / "generated" / f"{cell}.spice",
+                                  ROOT / "build" / "xschem" / f"{cell}.spice")
+    assert counts[cell] > 0
+    assert differences == []
+
+
+# ---- the comparison itself ---------------------------------------------
+PAIR = """**.subckt pair vdd vss in out
+XM1 out in {source} vss sky130_fd_pr__nfet_01v8 L=0.5 W={width} nf=1
++ ad='W * 0.29' mult=1 m=1
+XM2 {source} bias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='W * 0.29' mult=1 m=1
+XM3 out out vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad='W * 0.29' mult=1 m=1
+XM4 bias bias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad='W * 0.29' mult=1 m=1
+C1 out vss 2f m=1
+**.ends
+.end
+"""
+
+
+def differences_against(tmp_path, text):
+    (tmp_path / "reference.spice").write_text(PAIR.format(source="tail", width=1))
+    (tmp_path / "candidate.spice").write_text(text)
+    return compare(tmp_path / "reference.spice", tmp_path / "candidate.spice")[1]
+
+
+def test_renamed_internal_net_matches(tmp_path):
+    assert differences_against(tmp_path, PAIR.format(source="net1", width=1)) == []
+
+
+def test_swapped_connection_does_not_match(tmp_path):
+    swapped = PAIR.format(source="tail", width=1).replace("XM1 out in tail", "XM1 tail in out")
+    assert differences_against(tmp_path, swapped)
+
+
+def test_changed_width_does_not_match(tmp_path):
+    assert differences_against(tmp_path, PAIR.format(source="tail", width=1.5))
+
+
+def test_renamed_port_does_not_match(tmp_path):
+    assert differences_against(tmp_path, PAIR.format(source="tail", width=1).replace(" in ", " inp "))
+
+
+def test_missing_netlist_fails(tmp_path):
+    (tmp_path / "reference.spice").write_text(PAIR.format(source="tail", width=1))
+    with pytest.raises(FileNotFoundError):
+        compare(tmp_path / "reference.spice", tmp_path / "absent.spice")
+    done = subprocess.run([sys.executable, str(ROOT / "tests" / "netlist_equal.py"),
+                           str(tmp_path / "reference.spice"), str(tmp_path / "absent.spice")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
