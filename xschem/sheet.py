@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------
-# sheet.py  drawing helpers for the generated xschem sheets
+# sheet.py  drawing helpers for the generated trim_dac sheet
 # ----------------------------------------------------------------------
 """Places kit devices on a grid and joins them by net labels.
 
-The cell scripts beside this file (bias.py, ota.py, trim_dac.py) hold the
-device tables and call these helpers to write CELL.sch and CELL.sym.
+trim_dac.py holds the device table of the DAC array and calls these helpers
+to write trim_dac.sch and trim_dac.sym. The other sheets are drawn.
 """
 
 JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
@@ -55,33 +55,6 @@ class Sheet:
         self.label(g, x - 20, y, False)
         if note:
             self.text(note, x + 110, y - 25)
-
-    def res(self, name, x, y, w, l, p, m, b, note):
-        self.lines.append("C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=1}"
-                          % (x, y, name, w, l))
-        self.label(p, x, y - 30)
-        self.label(m, x, y + 30)
-        self.label(b, x - 20, y, False)
-        self.text(note, x + 110, y - 25)
-
-    def mim(self, name, x, y, w, l, top, bottom, note):
-        self.lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}"
-                          % (x, y, name, w, l))
-        self.label(top, x, y - 30)
-        self.label(bottom, x, y + 30)
-        self.text(note, x + 110, y - 25)
-
-    def wire_load(self, name, x, y, value, net, ground="vss"):
-        self.lines.append("C {devices/capa.sym} %d %d 0 0 {name=%s m=1 value=%s footprint=1206 device=\"wire load\"}"
-                          % (x, y, name, value))
-        self.label(net, x, y - 30)
-        self.label(ground, x, y + 30)
-
-    def instance(self, symbol, name, x, y, nets):
-        """A project cell, with its pins placed as write_symbol places them."""
-        self.lines.append("C {%s.sym} %d %d 0 0 {name=%s}" % (symbol, x, y, name))
-        for index, net in enumerate(nets):
-            self.label(net, x + 80, y - 200 + 20 * index)
 
     # ---- output -------------------------------------------------------
     def write(self, folder):
