@@ -16,6 +16,7 @@ all: netlists subckts rtl layout
 
 include rtl/build.mk
 include flow/flow.mk
+include xschem/plot.mk
 
 # ---- tools -----------------------------------------------------------
 REQUIRED := $(XSCHEM) ngspice $(IVERILOG) $(SIGNOFF) $(PYTHON) $(MAGIC)
@@ -69,7 +70,7 @@ build/layout/ota.gds: layout/ota.tcl
 # ---- plots and model records ----------------------------------------
 # Both simulate what they show: the plots run the model, step and system
 # benches, and the records fit the model afresh at each corner.
-plots: all doc/ota_layout.png
+plots: all doc/ota_layout.png doc/ota_schematic.png
 	$(PYTHON) plots/plots.py --out build/plots --doc doc
 
 doc/ota_layout.png: build/layout/ota.gds layout/plot.py
