@@ -33,7 +33,7 @@ OTA = {
     "gd":        POSITIVE,
     "c1":        POSITIVE,   # F
     "c2":        POSITIVE,
-    "cvc":       POSITIVE,
+    "cvc":       ANY,        # remainder at vc; lagging currents of inner nodes can make it negative
     "cgs":       POSITIVE,   # buffer gates to vc
     "cbg":       POSITIVE,
     "cpg":       POSITIVE,
