@@ -51,3 +51,21 @@ def test_unreachable_margin_is_refused(case):
     stages, _, _ = case
     with pytest.raises(ValueError):
         dacfc.miller_capacitor(stages, 179.0)
+
+
+def test_node_equations_meet_eq_17_at_the_feed_forward_zero():
+    from twiller import params
+    ota = params.load(CASES / "model" / "tt.toml")["ota"]
+    reduced, full = dacfc.where_they_meet(ota)
+    expected = ota["gm1"] * ota["gm2"] / (ota["gmf1"] * ota["c1"]) / (2 * math.pi)
+    assert any(kind == "zero" and abs(root) == pytest.approx(expected, rel=0.01) for kind, root in reduced)
+    assert any(kind == "zero" and abs(root) == pytest.approx(expected, rel=0.01) for kind, root in full)
+
+
+def test_dominant_pole_times_gain_is_the_unity_gain_frequency():
+    from twiller import ota as node, params
+    ota = params.load(CASES / "model" / "tt.toml")["ota"]
+    stages, cc = dacfc.from_node_equations(ota)
+    poles, _ = dacfc.node_poles_and_zeros(ota)
+    dominant = min(abs(poles))
+    assert dominant * stages.a0 == pytest.approx(ota["gm1"] / cc, rel=0.05)

@@ -93,7 +93,7 @@ def miller_capacitor(stages, target_deg, low=1e-15, high=None):
 
 
 # ---- where the node equations meet eq. 17 --------------------------------
-def from_node_equations(ota, a0):
+def from_node_equations(ota):
     """Eq. 17's stages and Cc from the fitted node equations.
 
     Only the share k = gmc1/(gmc1 + gmc2) of the Miller current reaches V1,
@@ -102,9 +102,44 @@ def from_node_equations(ota, a0):
     the coupling corner, and Co2 is V2's own capacitance with the damping
     capacitor and CB in series with pgate's.
     """
+    from twiller import ota as node
+
+    a0 = abs(node.loop_gain(ota, [1e-6])[0])
     share = ota["gmc1"] / (ota["gmc1"] + ota["gmc2"])
     coupled = ota["cb"] * ota["cpg"] / (ota["cb"] + ota["cpg"])
     stages = Stages(gm1=ota["gm1"], gm2=ota["gm2"], gm3=ota["gmn"] + ota["gmp"],
                     gmc=ota["gmc1"] + ota["gmc2"], gmf1=ota["gmf1"], co1=ota["c1"],
                     co2=ota["c2"] + ota["co2"] + coupled, cl=ota["cload"], a0=a0)
     return stages, share * ota["cc"]
+
+
+def node_poles_and_zeros(ota):
+    """Poles and zeros (rad/s) of the loop gain of the node equations.
+
+    The cascode pole times are left out, so Y(s) = G + s C and the loop
+    is the state-space system C dv/dt = -G v - b u, out = v[out].
+    """
+    from twiller import ota as node
+
+    plain = dict(ota)
+    for key in ("tau1", "tauf", "tau2", "tauc1", "tauc2"):
+        plain[key] = 0.0
+    conductance, b = node.node_equations(plain, 0.0)
+    capacitance = node.node_equations(plain, 1.0)[0] - conductance
+    inverse = np.linalg.inv(capacitance.real)
+    system = control.ss(-inverse @ conductance.real, (inverse @ b.real).reshape(-1, 1),
+                        np.eye(len(node.NODES))[node.OUT].reshape(1, -1), [[0.0]])
+    return np.sort_complex(system.poles()), np.sort_complex(system.zeros())
+
+
+def where_they_meet(ota):
+    """Eq. 17's poles and zeros beside those of the node equations, in Hz."""
+    stages, cc = from_node_equations(ota)
+    reduced = []
+    for numerator, denominator in factors(stages, cc):
+        reduced += [("zero", root) for root in np.roots(numerator)]
+        reduced += [("pole", root) for root in np.roots(denominator)]
+    poles, zeros = node_poles_and_zeros(ota)
+    full = [("pole", root) for root in poles] + [("zero", root) for root in zeros]
+    return ([(kind, root / (2 * math.pi)) for kind, root in reduced],
+            [(kind, root / (2 * math.pi)) for kind, root in full])

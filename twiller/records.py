@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from twiller import noise, ota, params, response, search
+from twiller import dacfc, noise, ota, params, response, search
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -127,6 +127,11 @@ def fit_corner(corner, out):
     return path, done.stdout.splitlines()[0]
 
 
+def describe(roots, kind):
+    return ", ".join(f"{abs(root):.3g}" for found, root in sorted(roots, key=lambda item: abs(item[1]))
+                     if found == kind)
+
+
 def summary(values_v):
     values = values_v * 1e3
     outside = int(np.sum(np.abs(values) > LIMIT_MV))
@@ -150,7 +155,7 @@ def write(out, mismatch_path, record_path):
              "parameters fitted afresh by the model bench (`signoff sim signoff/twiller.toml model`) on the "
              "extracted ota at each corner.", ""]
     failures = []
-    noise_rows, spread_rows, record_rows = [], [], []
+    noise_rows, spread_rows, record_rows, reduced_rows = [], [], [], []
     for corner in CORNERS:
         path, printed = fit_corner(corner, out)
         parameters = params.load(path)
@@ -165,6 +170,14 @@ def write(out, mismatch_path, record_path):
             if not cells[-1].startswith("0 "):
                 failures.append(f"{corner}, {injected:+.0f} mV injected: {cells[-1]} samples beyond 1 mV")
         figures = dict(re.findall(r"(\w+)=([-0-9.e+]+)", printed))
+        stages, cc = dacfc.from_node_equations(parameters["ota"])
+        reduced, full = dacfc.where_they_meet(parameters["ota"])
+        reduced_rows.append([corner, "eq. 17", f"{dacfc.unity_gain_frequency(stages, cc) / 1e6:.2f}",
+                             f"{dacfc.crossing_phase_margin(stages, cc):.1f}", describe(reduced, "pole"),
+                             describe(reduced, "zero")])
+        reduced_rows.append([corner, "node equations", figures.get("model_ugf_mhz", "not printed"),
+                             figures.get("model_pm_deg", "not printed"), describe(full, "pole"),
+                             describe(full, "zero")])
         noise_rows.append([corner, f"{noise.integrated_output(parameters) * 1e6:.0f}",
                            figures.get("noise_uv", "not printed"),
                            f"{parameters['noise']['white'] * 1e9:.0f}",
@@ -189,7 +202,14 @@ def write(out, mismatch_path, record_path):
               "extracted ota's own .noise run in the same bench.", ""]
     lines += table(["corner", "model (uV rms)", "extracted (uV rms)", "white (nV/rtHz)",
                     "flicker corner (kHz)"], noise_rows)
-    lines += ["## 4 Failures", ""]
+    lines += ["## 4 Reduced form", "",
+              "Eq. 17 of the single-Miller review (Section 4.3) is set up from the fitted node equations with "
+              "Cc taken as k Cc, k = gmc1/(gmc1 + gmc2), gmc as both buffers, gm3 as both output devices and "
+              "Co2 as V2's capacitance. Its poles and zeros are listed below beside those of the node "
+              "equations (without the cascode pole times), as magnitudes in Hz, with the unity-gain frequency "
+              "and phase margin of each.", ""]
+    lines += table(["corner", "form", "f_u (MHz)", "PM (deg)", "poles (Hz)", "zeros (Hz)"], reduced_rows)
+    lines += ["## 5 Failures", ""]
     lines += [f"- {failure}" for failure in failures] or ["None."]
     Path(record_path).write_text("\n".join(lines) + "\n")
     return failures
