@@ -74,11 +74,11 @@ def mismatch_samples(path, corner):
     tables = _tables(path)
     offset = _column(tables, "offset", corner, "vos_mv", path)
     step = _column(tables, "trim", corner, "lsb_mv", path)
-    carries = {bits: _column(tables, "trim", corner, f"carry_{code}_lsb", path)
-               for code, bits in ((31, 63), (63, 127), (95, 63))}
+    carries = [(units, _column(tables, "trim", corner, f"carry_{code}_lsb", path))
+               for code, units in ((31, 63), (63, 127), (95, 63))]
     # A carry step swaps 2^n units for 2^n - 1 others, so its spread in LSB
     # is sqrt(2^(n+1) - 1) unit errors.
-    unit_sigma = math.sqrt(np.mean([np.var(values, ddof=1) / units for units, values in carries.items()]))
+    unit_sigma = math.sqrt(np.mean([np.var(values, ddof=1) / units for units, values in carries]))
     return {"offset_mean_mv": float(np.mean(offset)), "offset_sigma_mv": float(np.std(offset, ddof=1)),
             "step_spread": float(np.std(step, ddof=1) / np.mean(step)), "unit_sigma": unit_sigma,
             "samples": len(offset)}
