@@ -11,7 +11,7 @@ from measure import ROOT, case, control_block, run, without_ota_guess
 
 # ---- step: settling of the worse edge ---------------------------------
 def step_settle(folder, **taus):
-    text = "* step measure case\n" + case("step_response.spice", **taus) + control_block("step.spice") + ".end\n"
+    text = "* step measure case\n" + case("step_response.spice", **taus) + control_block("step_body.spice") + ".end\n"
     return run(text, folder)
 
 
@@ -24,7 +24,7 @@ def test_step_takes_the_slower_edge(tmp_path, rise, fall):
 
 
 def test_step_without_a_step_reads_negative(tmp_path):
-    text = "* flat output\nvout out 0 0.7\n" + control_block("step.spice") + ".end\n"
+    text = "* flat output\nvout out 0 0.7\n" + control_block("step_body.spice") + ".end\n"
     values, log = run(text, tmp_path)
     assert values["settle_us"] < 0, log
 
