@@ -33,10 +33,11 @@ def _tables(path):
         raise RecordError(f"{path}: the mismatch record is missing")
     tables, heading, columns = {}, None, None
     for line in path.read_text().splitlines():
-        found = re.match(r"^## \d+ (\w+) at (\w+)$", line)
-        if found:
-            heading, columns = (found[1], found[2]), None
-            tables[heading] = []
+        if line.startswith("#"):
+            found = re.match(r"^## \d+ (\w+) at (\w+)$", line)
+            heading, columns = ((found[1], found[2]) if found else None), None
+            if found:
+                tables[heading] = []
             continue
         if heading is None or not line.startswith("|"):
             continue
@@ -127,6 +128,10 @@ def fit_corner(corner, out):
     return path, done.stdout.splitlines()[0]
 
 
+def rounded(figures, name, digits):
+    return f"{float(figures[name]):.{digits}f}" if name in figures else "not printed"
+
+
 def describe(roots, kind):
     return ", ".join(f"{abs(root):.3g}" for found, root in sorted(roots, key=lambda item: abs(item[1]))
                      if found == kind)
@@ -175,11 +180,11 @@ def write(out, mismatch_path, record_path):
         reduced_rows.append([corner, "eq. 17", f"{dacfc.unity_gain_frequency(stages, cc) / 1e6:.2f}",
                              f"{dacfc.crossing_phase_margin(stages, cc):.1f}", describe(reduced, "pole"),
                              describe(reduced, "zero")])
-        reduced_rows.append([corner, "node equations", figures.get("model_ugf_mhz", "not printed"),
-                             figures.get("model_pm_deg", "not printed"), describe(full, "pole"),
+        reduced_rows.append([corner, "node equations", rounded(figures, "model_ugf_mhz", 2),
+                             rounded(figures, "model_pm_deg", 1), describe(full, "pole"),
                              describe(full, "zero")])
         noise_rows.append([corner, f"{noise.integrated_output(parameters) * 1e6:.0f}",
-                           figures.get("noise_uv", "not printed"),
+                           f"{float(figures['noise_uv']):.0f}" if "noise_uv" in figures else "not printed",
                            f"{parameters['noise']['white'] * 1e9:.0f}",
                            f"{parameters['noise']['flicker_corner'] / 1e3:.1f}"])
 

@@ -22,3 +22,11 @@ Each sample of trim at tt is listed below.
 | 1 | 1 | 38 | 0.5 | 0.9 | 0.8 | 1.0 | ran |
 | 2 | 2 | 40 | 0.7 | 1.1 | 1.2 | 1.0 | ran |
 | 3 | 3 | failed | failed | failed | failed | failed | no run log |
+
+## 3 Untrimmed sigma
+
+The sigma of vos_mv at each corner is listed below.
+
+| corner | sigma (mV) | samples |
+|---|---|---|
+| tt | 3.0 | 3 |
