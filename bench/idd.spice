@@ -20,8 +20,12 @@ cload out 0 100p
 
 .option klu method=gear
 
-* A transient, because a failed operating point would silently start one
-* with the latch metastable.
+* The set-reset latch has a metastable DC solution with both outputs at
+* mid-rail, which draws 27 uA at tt and which a transient keeps. Its output
+* is set low for the operating point and released at the start.
+.ic v(comp)=0 v(xdut.xlatch.comp_b)={vdd}
+
+* A transient, because a failed operating point would silently start one.
 .control
 set num_threads=1
 tran 10n 40u 0 20n

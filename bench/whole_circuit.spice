@@ -30,6 +30,13 @@ set num_threads=1
 save v(out) v(ref) v(done) v(vdd) v(xtwiller.trim6) v(xtwiller.trim5) v(xtwiller.trim4)
 + v(xtwiller.trim3) v(xtwiller.trim2) v(xtwiller.trim1) v(xtwiller.trim0)
 tran 10n 152u 0 10n
+
+* waveform for the datasheet, written before the vector done is defined
+set wr_singlescale
+set wr_vecnames
+wrdata whole_circuit.txt v(out) v(ref) v(done) v(xtwiller.trim6) v(xtwiller.trim5) v(xtwiller.trim4)
++ v(xtwiller.trim3) v(xtwiller.trim2) v(xtwiller.trim1) v(xtwiller.trim0)
+
 meas tran out_final avg v(out) from=151u to=152u
 meas tran ref_final avg v(ref) from=151u to=152u
 meas tran supply find v(vdd) at=151.5u
@@ -47,9 +54,4 @@ let code = 64*(bit6 gt half) + 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 g
 let done = done_level gt half
 print error_mv code done
 
-* ---- waveform for the datasheet -------------------------------------------
-set wr_singlescale
-set wr_vecnames
-wrdata whole_circuit.txt v(out) v(ref) v(done) v(xtwiller.trim6) v(xtwiller.trim5) v(xtwiller.trim4)
-+ v(xtwiller.trim3) v(xtwiller.trim2) v(xtwiller.trim1) v(xtwiller.trim0)
 .endc

@@ -90,8 +90,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 op
-let idd_ua = -1e6*i(vsupply)
-print idd_ua
 {body}
 .endc
 

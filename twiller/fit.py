@@ -157,7 +157,7 @@ def fit(folder, header, netlist, vdd, temp):
     frequency, y = admittance(folder)
     _, supply_voltages, _ = node_voltages(folder, "supply")
     noise_frequency, noise_vectors = spicedata.read(folder / "noise.txt")
-    names = [f"offset_code{code}_mv" for code in decks.CODES] + ["idd_ua"]
+    names = [f"offset_code{code}_mv" for code in decks.CODES]
     printed = spicedata.printed(log, names)
 
     fitted = {
@@ -165,7 +165,7 @@ def fit(folder, header, netlist, vdd, temp):
         "supply": fit_supply(frequency, y, supply_voltages),
         "noise": fit_noise(noise_frequency, noise_vectors["inoise_spectrum"]),
         "trim": fit_trim(printed),
-        "operating": {"vdd": vdd, "temp": temp, "idd": printed["idd_ua"] * 1e-6},
+        "operating": {"vdd": vdd, "temp": temp},
     }
     return params.check(fitted, "fitted parameters")
 

@@ -51,7 +51,7 @@ SUPPLY = {f"{kind}_{node}": ANY for node in ("v1", "v2", "vc", "bg", "pg", "out"
 # ---- input-referred noise, trim and operating point ------------------
 NOISE = {"white": POSITIVE, "flicker_corner": POSITIVE}
 TRIM = {"unit": POSITIVE, "offset_code64": ANY, "open_time": POSITIVE}
-OPERATING = {"vdd": POSITIVE, "temp": ANY, "idd": POSITIVE}
+OPERATING = {"vdd": POSITIVE, "temp": ANY}
 
 SCHEMA = {"ota": OTA, "supply": SUPPLY, "noise": NOISE, "trim": TRIM, "operating": OPERATING}
 

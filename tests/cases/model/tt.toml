@@ -66,4 +66,3 @@ open_time     = 1.200000e-05
 [operating]
 vdd  = 1.800000e+00
 temp = 2.700000e+01
-idd  = 2.560000e-04

@@ -129,3 +129,25 @@ Magic extracts each bend of a snake resistor short, so RB came out at 211.4 um a
 ### 6.3 Plates of the MIM capacitors
 
 The bottom plate of a MIM capacitor carries about 36 fF to the substrate for a 48 um square. Cc now has its bottom plate on out, where the 100 pF load swamps it, instead of on vc. CB keeps its bottom plate on pgate, because V2 is the node that sets the complex pair.
+
+## 7 Model
+
+### 7.1 Buffer gate left out of the node equations
+
+The first fit used the five nodes V1, V2, vc, pgate and out with damp. Its admittance at vc read -34 pF, and the V1 and V2 rows carried 16 pF and 27 pF of cross capacitance to vc, because the gate of the common-gate buffers, held by the weak diode MB12 (7.5 uS) against 0.72 pF, has its own pole near 1.7 MHz. Above it the gate follows vc through Cgs and the buffers lose part of their gm near the unity-gain frequency. The buffer gate is now a node of the model, and the fitted admittances are flat within 1% from 1 Hz to 1 MHz.
+
+### 7.2 Supply rejection resting on a cancellation
+
+With the buffer gate split from vc, the supply currents into V1 and into vc each give an output of -27 dB at 1 kHz and cancel to -83 dB at tt. The cancellation is the replica of buffer 1 on the left fold node, which takes the supply-dependent part of the buffer current away again. A shared body factor for both buffers left the gate transconductance into vc 2% off and the model's rejection at 44 dB. Each buffer's gate and source transconductances and the gate transconductance into vc are now fitted on their own, and the model meets the transistors within 0.2 dB at every corner.
+
+### 7.3 Cascode poles in the main paths
+
+Without the poles of the cascode nodes the model's phase at the unity-gain frequency was 9 deg short of the transistors'. Each transconductance that passes a cascode now carries its own pole (fold cascode 7.5 ns, mirror 7.0 ns, buffers 3.6 ns and 5.4 ns at tt), fitted from the imaginary part of its admittance. The phase margins then agree within 1.2 deg.
+
+### 7.4 Remainder capacitance at vc under a bias fault
+
+With the bias mirror of the planted fault, the fitted capacitance of vc less Cc and the buffer gates came out at -3 pF at ff_hot, and the parameter check refused the fit. The currents of inner nodes that lag vc appear there as a negative capacitance. The remainder may take either sign, while every capacitor of the circuit keeps its positive check.
+
+### 7.5 DAC carries under mismatch
+
+The trim bench over 30 samples gives carry steps from -1.3 to 2.7 LSB, a unit spread of 8% to 12% for the 0.42/4 units at 7 nA, so some sample DACs are not monotonic at their carries. Drawn from that record, the model misses the 1 mV limit in 0.2% to 1.3% of 1000 samples at each corner. Run over 2000 samples with a unit spread of 3.3% (units of nine times the area), the misses fall to 0.05% at tt and 0.07% at ff_hot, while ss_cold keeps 0.5%, set by the trim range. A range 10% or 20% wider moves the misses from ss_cold to ff_hot, where the 0.68 mV step grows towards the limit. This is the model's sizing study for the next revision of the DAC, which is not built.
