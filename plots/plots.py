@@ -19,6 +19,7 @@ from twiller import fit, noise, ota, params, records, spicedata  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 CONFIG = "signoff/twiller.toml"
+EN_RISES = 2e-6
 
 
 # ---- runs ------------------------------------------------------------------
@@ -119,6 +120,7 @@ def step_plot(folders, path):
 
 def calibration_plot(folders, path):
     time, vectors = spicedata.read(folders[("system", "tt")] / "whole_circuit.txt")
+    time = time - EN_RISES
     supply = 1.8
     code = sum((vectors[f"v(xtwiller.trim{bit})"] > supply / 2) * 2 ** bit for bit in range(7))
     figure, (offset, codes) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
@@ -129,7 +131,7 @@ def calibration_plot(folders, path):
     codes.step(time * 1e6, code, where="post", color="tab:orange", label="trim code")
     codes.plot(time * 1e6, vectors["v(done)"] / supply * 127, color="grey", linewidth=0.7, label="done")
     codes.set_ylabel("trim code")
-    codes.set_xlabel("time after en (us)")
+    codes.set_xlabel("time after en rises (us)")
     codes.legend(fontsize=8)
     save(figure, path)
 

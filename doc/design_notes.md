@@ -90,6 +90,10 @@ With the cascodes scaled, Newton's method failed at tt as well, and only the tra
 
 On the extracted OTA at ss_cold, Newton's method failed in the loop and rejection benches under every solver option tried (iteration limits, gmin and source steps, rshunt, without KLU), while the schematic converged directly. The transient fallback stopped with pgate 9 mV away from pgate_bias, although RB carries no DC current, and the 1 kHz rejection read 56.7 dB, or 56 to 94 dB under the other options. A 100 us transient settles pgate onto pgate_bias, and from those node voltages the operating point converges and gives 81.6 dB. The AC and DC benches now give node sets for fold_left, fold_right, stage2_fold, v1, v2 and vc (the six that were needed), scaled with vdd where the level follows it, and every corner converges directly. The reason Newton's method needs them on the extracted netlist alone is not known.
 
+### 2.7 Idle current with a metastable latch
+
+The idle-current bench read 256 uA at tt until the sheets were redrawn, and 229 uA after, with every node of the ota the same. The set-reset latch has a DC solution with both outputs at mid-rail, which draws 27 uA, and the operating point had found it with the old device order. A transient from that point keeps it, because ngspice's devices make no noise there. The bench now gives the latch output an initial state, and reads 229 uA at tt, 154 uA at ss_cold and 342 uA at ff_hot.
+
 ## 3 Bias
 
 ### 3.1 Start-up lock at ss_cold
