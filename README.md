@@ -17,7 +17,24 @@ twiller is a self-calibrating 0.9 V reference buffer for SKY130 mixed-signal chi
 
 ## 1 Results
 
-RESULTS_TABLE
+The binding figures of the specification are listed below at the three corners. They come from `signoff run signoff/twiller.toml` on commit 3f7d954 of 25 December 2026, which ended SIGNOFF PASS, with the ota simulated from its extraction and the bias, switch and latch from their sheets; `signoff run signoff/ota.toml` on commit 14ba800, whose circuit and layout are the same, passed DRC, LVS and the ota's own rows. signoff labels the rows of a models configuration "on the schematic", but the ota in them is its extraction. doc/datasheet.md gives every figure with its source.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| phase margin (deg) | at least 55 | 71.2 | 75.1 | 61.1 |
+| unity-gain frequency (MHz) | at least 1.5 | 2.74 | 1.89 | 3.72 |
+| DC open-loop gain (dB) | at least 80 | 108.9 | 105.4 | 112.0 |
+| rejection at 1 kHz (dB) | at least 50 | 83.4 | 81.6 | 63.6 |
+| settling of a 200 mV step to 1% (us) | at most 2 | 0.26 | 0.48 | 0.21 |
+| offset after calibration, +15 mV injected (mV) | within 1 | 0.22 | 0.05 | 0.57 |
+| offset after calibration, -15 mV injected (mV) | within 1 | 0.40 | 0.10 | 0.32 |
+| offset after calibration, nothing injected (mV) | within 1 | 0.28 | 0.31 | 0.42 |
+| supply current (uA) | at most 300 | 229.1 | | |
+| bias start-up after enable (us) | at most 10 | 0.43 | 0.68 | 0.28 |
+| trim range (mV) | at least 20 | 38.9 | 34.2 | 43.1 |
+| model's 1 kHz rejection less the transistors' (dB) | within 3 | -0.16 | -0.16 | -0.05 |
+
+Over five fixed-seed mismatch samples at tt the offset after calibration is -0.01 to 0.57 mV with +15 mV injected and 0.18 to 0.58 mV with -15 mV. The logic bench of trim_sar ends with 0 failures and 0 unknown outputs after reset, and the OpenROAD flow on sky130_fd_sc_hd leaves 797.7 ns of setup slack, 0.089 ns of hold slack and no violation. The input noise at 100 kHz, 216 to 271 nV/rtHz as a .noise estimate, misses the stretch goal of 60 nV/rtHz. The items still open are listed in signoff/pending, which CI prints.
 
 ## 2 Setting up, running and testing
 

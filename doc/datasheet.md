@@ -1,0 +1,210 @@
+# twiller datasheet
+
+Self-calibrating 0.9 V reference buffer for SKY130, 100 pF load, 7-bit power-up offset trim.
+
+## 1 Description
+
+twiller buffers a mid-rail reference onto a 100 pF decoupling capacitor beside switching logic, for an ADC reference or a common-mode node. Its core is a three-stage OTA with dual active-capacitive-feedback compensation (DACFC). A folded nfet_01v8_lvt input pair drives V1, an NMOS second stage turned by a PMOS mirror drives V2, and a class-AB output drives the load, with the PMOS gate coupled from V2 by CB and biased from a replica through RB. One Miller capacitor Cc (4.8 pF) runs from out to vc, the joined sources of two cascoded common-gate buffers that return its current into V1 and V2, and a feed-forward pair places a second zero. At every rising edge of en a successive-approximation search (trim_sar, SystemVerilog) sets a 7-bit current DAC in the first-stage load until the latch sees no offset.
+
+```
+   ref ─────┬──────────────────────────────┬──────────────┐
+            │                              │              │
+   inp ─────┼────► (+) ota ─────┬──── out  │  (100 pF)    │
+            │      (−)   ▲      │          │              │
+            │       ▲  trim[6:0]└──── sense┘              │
+            │       │                 │                   │
+            └──► cal_switch ◄─────────┤                   │
+                    ▲ loop_open       └──► latch (sense vs ref) ──► comp
+   en ──► bias ──► ibias
+   clk, en ──► trim_sar ──► trim[6:0], loop_open, fire, done ◄── comp
+```
+
+The blocks and their sources are listed below.
+
+| block | view | content |
+|---|---|---|
+| ota | xschem/ota.sch, layout/ota.tcl | three-stage DACFC OTA with the trim DAC, drawn and extracted |
+| trim_dac | xschem/trim_dac.sch, written by trim_dac.py | 16 reference and 127 steering units of 0.42/4 nfet_01v8, one cascode per bit |
+| bias | xschem/bias.sch | beta-multiplier constant-gm bias with start-up and power-down |
+| cal_switch | xschem/cal_switch.sch | transmission gates that move inn between sense and ref |
+| latch | xschem/latch.sch | StrongARM comparator with a set-reset latch |
+| trim_sar | rtl/trim_sar.sv | search sequencer and trim register |
+| twiller | netlist/twiller.spice | the analog blocks with trim_sar through d_cosim |
+
+## 2 Ports
+
+The ports of twiller are listed below. In normal use inp is tied to ref, and sense to out at the load.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| ref | input | reference to be held, 0.9 V, also the calibration reference |
+| inp | input | non-inverting input |
+| out | output | force output to the load |
+| sense | input | feedback sense of the output |
+| en | input | enable, active high; low powers the bias down and resets the search |
+| clk | input | 1 MHz calibration clock |
+| done | output | high once the trim code is final, 130 us after en rises |
+
+## 3 Operating conditions
+
+The buffer is specified and verified under the conditions below.
+
+| parameter | value |
+|---|---|
+| supply vdd | 1.62 V to 1.98 V |
+| temperature | -40 C to 105 C |
+| load on out | 100 pF |
+| input and reference level | 0.9 V; steps verified from 0.7 V to 1.0 V |
+| source impedance of ref, inp, en and clk | 1 kOhm with 2 ns edges |
+| clock | 1 MHz |
+| en | held low until vdd is in range and clk runs |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Four crossings of these ranges were run outside CI (doc/records/crossings.md).
+
+## 4 Electrical characteristics
+
+Every figure below is marked by its source. Extracted means the ota simulated from its capacitance-only extraction inside the whole buffer, with bias, switch and latch from their sheets with estimated wire loads. Schematic means the ota from its sheet. Model means the Python model fitted at the same corner. Unless a row says otherwise, the figures come from `signoff run signoff/twiller.toml` on commit 3f7d954 (25 December 2026), which ended SIGNOFF PASS. Minimum and maximum are taken over tt, ss_cold and ff_hot, and typical is tt.
+
+| parameter | limit | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| phase margin, unity gain, 100 pF | at least 55 | 61.1 | 71.2 | 75.1 | deg | extracted |
+| unity-gain frequency | at least 1.5 | 1.89 | 2.74 | 3.72 | MHz | extracted |
+| DC open-loop gain (at 10 Hz) | at least 80 | 105.4 | 108.9 | 112.0 | dB | extracted |
+| rejection of vdd ripple at 1 kHz | at least 50 | 63.6 | 83.4 | 83.4 | dB | extracted |
+| settling of a 200 mV step (0.7 V to 0.9 V) to 1% | at most 2 | 0.21 | 0.26 | 0.48 | us | extracted |
+| offset 150 us after enable, +15 mV injected | within ±1 | 0.05 | 0.22 | 0.57 | mV | extracted |
+| offset 150 us after enable, -15 mV injected | within ±1 | 0.10 | 0.40 | 0.40 | mV | extracted |
+| offset after the power-up calibration, nothing injected | within ±1 | 0.28 | 0.28 | 0.42 | mV | extracted |
+| supply current, calibrated and idle, tt | at most 300 | | 229.1 | | uA | extracted |
+| bias start-up after enable, within 10% | at most 10 | 0.28 | 0.43 | 0.68 | us | extracted |
+| trim range, smaller side of code 64 | at least 20 | 34.2 | 38.9 | 43.1 | mV | extracted |
+| model's rejection at 1 kHz less the transistors' | within ±3 | -0.16 | -0.16 | -0.05 | dB | model and extracted |
+
+The five fixed-seed mismatch samples of CI at tt give -0.01 to 0.57 mV after calibration with +15 mV injected and 0.18 to 0.58 mV with -15 mV. The project's own rows of the same run are listed below.
+
+| parameter | limit | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| gain margin | at least 10 | 15.7 | 30.3 | 30.3 | dB | extracted |
+| phase margin at 1.62 V | at least 55 | 60.8 | 70.7 | 75.1 | deg | extracted |
+| rejection at 1 kHz at 1.62 V | at least 50 | 63.7 | 80.6 | 81.6 | dB | extracted |
+| settling of a 200 mV step from 0.8 V to 1.0 V | at most 2 | 0.21 | 0.26 | 0.48 | us | extracted |
+| output within 1% of ref after enable, from rest, vdd or vss | at most 16 | 5.3 | 7.2 | 7.8 | us | extracted |
+| smallest trim carry step (31/32, 63/64, 95/96) | at least 0.5 | 0.92 | 0.92 | 0.93 | LSB | extracted |
+| greatest trim carry step | at most 1.5 | 0.97 | 0.97 | 0.98 | LSB | extracted |
+| closed-loop ring 4 us after a 5 mV step | at most 0.05 | 6.6e-6 | 1.1e-5 | 1.3e-5 | mV | extracted |
+
+The stretch and reported rows of the same run are listed below. The noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+| parameter | goal | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| rejection at 100 kHz | at least 20 | 55.3 | 60.9 | 60.9 | dB | extracted |
+| input noise at 100 kHz | at most 60 (missed) | 216 | 244 | 271 | nV/rtHz | extracted |
+| offset before trim, sigma of 30 samples at tt | | | 6.68 | | mV | extracted |
+| core area, bounding box of the drawn ota | | | 96,065 | | um2 | layout |
+
+## 5 Calibration
+
+After en rises the search holds the buffer in unity gain at code 64 while the bias and output settle, then decides the seven bits MSB first. For each bit the loop is closed for 4 us and opened for 12 us, so that the OTA integrates its residual offset onto out, and the latch fires in the last open cycle. comp high keeps the trial bit, because a higher code lowers out. The timeline from the rise of en is listed below.
+
+| time after en | action |
+|---|---|
+| 0 to 2 us | en is synchronised into the clk domain and the bias starts |
+| 2 to 18 us | unity gain at code 64 |
+| 18 to 130 us | seven bits of 16 us, loop_open high for the last 12 us, fire in the last cycle |
+| 130 us | final code applied, loop closed, done rises |
+| 150 us | offset measured as v(out) - v(ref) |
+
+The run below is the system bench at tt (`make plots`, commit 3be687f, extracted ota), with no offset injected. It ends at code 63 with 0.28 mV of offset.
+
+![Power-up calibration at tt](calibration.png)
+
+Over 30 fixed-seed mismatch samples at each corner (`make mismatch`, doc/records/mismatch.md), the untrimmed offset sigma is 6.7, 7.7 and 5.7 mV at tt, ss_cold and ff_hot. The calibration misses the 1 mV limit in 3 of the 180 runs of cal_pos and cal_neg: once at tt at a carry of that sample's DAC, and twice at ss_cold with -15 mV injected, where the range runs out at code 0. The trim bench over the same samples shows carry steps from -1.3 to 2.7 LSB, so the 0.42/4 units spread by 8% to 12% and some sample DACs are not monotonic at a carry.
+
+The model draws 1000 samples at each corner from those spreads (`make records`, doc/records/model.md). The figures below are the model's.
+
+| corner | residual with +15 mV, mean and sigma (mV) | with -15 mV (mV) | samples beyond 1 mV, +15 / -15 / 0 mV injected |
+|---|---|---|---|
+| tt | 0.33, 0.22 | 0.33, 0.21 | 7 / 5 / 11 of 1000 |
+| ss_cold | 0.30, 0.27 | 0.26, 0.37 | 6 / 10 / 8 of 1000 |
+| ff_hot | 0.35, 0.22 | 0.37, 0.21 | 5 / 2 / 13 of 1000 |
+
+The histogram below sets the model's residual at tt beside the 30 transistor samples of cal_pos and cal_neg.
+
+![Residual offset, model and transistors](residual.png)
+
+## 6 Compensation
+
+The loop is designed from the circuit's node equations, with eq. 17 of Grasso, Marano, Palumbo and Pennisi, "Single Miller capacitor frequency compensation techniques: Theoretical comparison and critical review" (Section 4.3) as their reduced form. Only the share k = gmc1/(gmc1 + gmc2) = 5/13 of the Miller current reaches V1, so the unity-gain frequency is gm1/(k Cc). The feed-forward zero gm1 gm2/(gmf1 Co1) lies at 8.7 MHz at tt in both forms. V2 is damped by Co2 (1 pF) in series with RD (60 kOhm), and the class-AB coupling makes a pole and zero pair near 73 kHz that cancel. The damping term of eq. 17 rests on gmc2 = gm2 and Ra = 1/gmc of the circuit that the review analyses, which this OTA does not have, so the reduced form puts a real pole near 270 kHz and gives 19 to 26 deg of margin where the node equations give 62 to 76 deg (doc/records/model.md, section 4). The margins of the buffer are therefore taken from the node equations and the transistors, never from eq. 17.
+
+The loop gain of the extracted ota at the three corners is plotted below with the fitted model (model bench of `make plots`, commit 3be687f).
+
+![Loop gain and phase](loop.png)
+
+The model's compensation design is checked against the closed forms by a known-answer test (tests/test_dacfc.py). With the stage values of the drawn ota at tt (gm1 31.79 uS, gm2 130.4 uS, gm3 2.377 mS, Co1 2.84 pF, Co2 1.62 pF, 100 pF), the zeros of eq. 17 placed on its complex pair for 70 deg (Case 1) give gmc = 120.8 uS and gmf1 = 89.6 uS. Table 1 then gives Cc = 2.054 pF, and the model's design on eq. 17 gives 2.054 pF. At that Cc the model's phase margin is 70.0 deg at gm1/Cc (Appendix A) and 71.0 deg at the crossing of eq. 17 itself. Two planted bugs of the model, Co1 counted twice and a pole swapped with a zero, each fail the test.
+
+## 7 Supply rejection and noise
+
+The rejection of vdd ripple in unity gain is plotted below, extracted and model (model bench of `make plots`, commit 3be687f). At 1 kHz it rests on the replica of buffer 1 on the left fold node, which cancels the supply-dependent part of the buffer current at V1.
+
+![Supply rejection](rejection.png)
+
+The input-referred noise is plotted below. It is 216 to 271 nV/rtHz at 100 kHz (extracted, .noise estimate), above the stretch goal of 60 nV/rtHz, because the folding sources, the NMOS mirror and the buffer sink add noise current at the fold nodes of a 32 uS pair. The flicker corner is about 19 kHz.
+
+![Input noise](noise.png)
+
+The output noise integrated from 1 Hz to 10 MHz is listed below (`make records`, doc/records/model.md). The model's sources are white and flicker, referred to the input, so it leaves out the output stage's own noise above the unity-gain frequency and reads 25% to 40% low.
+
+| corner | model (uV rms) | extracted (uV rms) |
+|---|---|---|
+| tt | 477 | 698 |
+| ss_cold | 497 | 661 |
+| ff_hot | 503 | 842 |
+
+## 8 Model
+
+The model (package twiller/) holds the OTA's node equations at V1, V2, vc, the buffer gate, pgate, out and the damping node, with 33 fitted transconductances, conductances, capacitances and cascode pole times and the 100 pF load, the supply currents into each node, the trim search with its DAC and latch, and the input-referred noise. The model bench fits it at each corner from block runs of the extracted ota: one AC current into each node gives the admittance seen at the model's nodes, AC on vdd the supply currents, .noise the noise, and operating points at codes 0, 64 and 127 the trim step. Each parameter file is checked on load. The model's figures beside the transistors' are listed below (`signoff run`, commit 3f7d954).
+
+| figure | tt model | tt extracted | ss_cold model | ss_cold extracted | ff_hot model | ff_hot extracted |
+|---|---|---|---|---|---|---|
+| rejection at 1 kHz (dB) | 83.3 | 83.4 | 81.5 | 81.6 | 63.6 | 63.6 |
+| phase margin (deg) | 72.3 | 71.1 | 75.8 | 75.1 | 62.2 | 61.1 |
+| unity-gain frequency (MHz) | 2.66 | 2.74 | 1.81 | 1.89 | 3.67 | 3.72 |
+| loop gain at 10 Hz (dB) | 108.9 | 108.9 | 105.4 | 105.4 | 111.9 | 112.0 |
+| gain margin (dB) | 16.6 | 30.2 | 7.5 | 15.8 | 21.4 | 29.6 |
+
+The gain margin falls where the phase crosses -180 deg near 10 MHz, above the cascode poles that the model holds only to first order, so the model does not predict it.
+
+## 9 Trim search logic
+
+trim_sar passes a self-checking cocotb bench in Icarus against the model's search over 300 offsets drawn with a fixed seed, and a reset test, with 0 failures and 0 unknown outputs. The stock OpenROAD flow on sky130_fd_sc_hd, timed at the slow and fast Liberty corners with a 5% derate and a 1 MHz clock, leaves the figures below (`signoff run`, commit 3f7d954). The flow's own LVS step fails as installed and is not run.
+
+| figure | limit | value |
+|---|---|---|
+| worst setup slack | at least 0 | 797.7 ns |
+| worst hold slack | at least 0 | 0.089 ns |
+| routing, DRC and antenna violations | 0 | 0 |
+
+## 10 Layout
+
+The ota with its trim DAC is drawn by one Magic script with the kit's device generators, in a 96,065 um2 bounding box, and is DRC and LVS clean (`signoff run signoff/ota.toml`, commit 14ba800, SIGNOFF PASS). The input pair is a common-centroid array with dummies, the folding sources, mirror and buffer sinks are interdigitated, and the 143 DAC units sit in one array with a dummy ring and each bit spread about its centre.
+
+![Layout of the ota](ota_layout.png)
+
+The sheet of the ota is shown below.
+
+![Sheet of the ota](ota_schematic.png)
+
+## 11 Known limits
+
+The items below stand in signoff/pending, which CI prints, with their reasons.
+
+| item | state |
+|---|---|
+| noise_stretch | input noise 216 to 271 nV/rtHz at 100 kHz against the stretch goal of 60 |
+| calibration_30_samples | beyond the 5-sample rows of the specification: 3 of 180 calibrations over 30 samples miss 1 mV, and the model puts the misses at 0.2% to 1.3% of 1000 samples |
+| trim_range_3sigma | beyond the specification: the 34.2 mV range at ss_cold covers 15 mV plus 2.5 sigma of the untrimmed offset, short of the 3 sigma planned |
+| crossing_ss_lo_gain_margin | beyond the specification: 9.7 dB of gain margin at the crossing ss_lo against the project's own 10 dB row, while every row of the specification holds there |
+| power_on_reset | a feature beyond the specification: en must stay low until vdd is in range and clk runs |
+
+The buffer is specified for a 100 pF load. A 1 nF load needs a larger Miller capacitor switched in for that load, which is not built.
