@@ -144,7 +144,28 @@ def summary(values_v):
             f"{values.max():.3f}", f"{outside} of {len(values)}"]
 
 
-def write(out, mismatch_path, record_path):
+def tree():
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+    changed = [line[3:] for line in git("status", "--porcelain").splitlines()
+               if not line[3:].startswith(("doc/records/", "twiller/corners/"))]
+    state = f"commit {git('rev-parse', '--short', 'HEAD') or 'unknown'}"
+    return state + (", with uncommitted changes to " + ", ".join(changed) if changed else "")
+
+
+def keep_parameters(path, corner, folder):
+    """A copy of one corner's fitted parameters, for use of the model without a simulator."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = path.read_text().splitlines()
+    body = "\n".join(line for line in lines if not line.startswith("#"))
+    (folder / f"{corner}.toml").write_text(
+        f"# Model parameters at {corner}, fitted by the model bench and copied here by make records.\n"
+        "# Generated; do not edit.\n" + body.lstrip("\n") + "\n")
+
+
+def write(out, mismatch_path, record_path, parameters_folder):
     started = datetime.datetime.now(datetime.timezone.utc)
     lines = ["# twiller model record", "",
              "The model's residual offset after the trim search was drawn over "
@@ -156,14 +177,15 @@ def write(out, mismatch_path, record_path):
              "of the fitted loop (2 pi f_u times 12 us). The latch offset is taken as zero, because no "
              "mismatch record of the latch exists; referred through the open-phase gain of 150 or more, "
              "10 mV of latch offset moves the input by under 0.07 mV.", "",
-             f"The record was made by `make records` on {started:%Y-%m-%d}, from {started:%H:%M} UTC, with "
-             "parameters fitted afresh by the model bench (`signoff sim signoff/twiller.toml model`) on the "
-             "extracted ota at each corner.", ""]
+             f"The record was made by `make records` on {started:%Y-%m-%d}, from {started:%H:%M} UTC, at "
+             f"{tree()}, with parameters fitted afresh by the model bench (`signoff sim signoff/twiller.toml "
+             "model`) on the extracted ota at each corner. Their copies are in twiller/corners/.", ""]
     failures = []
     noise_rows, spread_rows, record_rows, reduced_rows = [], [], [], []
     for corner in CORNERS:
         path, printed = fit_corner(corner, out)
         parameters = params.load(path)
+        keep_parameters(path, corner, parameters_folder)
         record = mismatch_samples(mismatch_path, corner)
         record_rows.append([corner, f"{record['offset_mean_mv']:.2f}", f"{record['offset_sigma_mv']:.2f}",
                             f"{100 * record['step_spread']:.2f}", f"{100 * record['unit_sigma']:.2f}",
@@ -225,10 +247,11 @@ def main():
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--mismatch", default="doc/records/mismatch.md")
     parser.add_argument("--record", default="doc/records/model.md")
+    parser.add_argument("--parameters", default="twiller/corners")
     arguments = parser.parse_args()
     Path(arguments.out).mkdir(parents=True, exist_ok=True)
     try:
-        failures = write(arguments.out, arguments.mismatch, arguments.record)
+        failures = write(arguments.out, arguments.mismatch, arguments.record, arguments.parameters)
     except (RecordError, params.ParameterError, response.ResponseError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
