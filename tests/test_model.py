@@ -232,3 +232,9 @@ def test_integrated_white_noise():
     assert noise.integrated(frequency, np.full(801, 10e-9)) == pytest.approx(10e-9 * math.sqrt(1e7 - 1), rel=1e-6)
     with pytest.raises(ValueError):
         noise.integrated(frequency[:400], np.full(400, 10e-9))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_kept_corner_parameters_load_and_reject_the_supply(corner):
+    kept = params.load(CASES.parents[1] / "twiller" / "corners" / f"{corner}.toml")
+    assert ota.rejection_db(kept, [1e3])[0] > 50

@@ -2,7 +2,7 @@
 
 The model's residual offset after the trim search was drawn over 1000 mismatch samples at each corner, with seed 2026. Each sample draws its untrimmed offset from the normal distribution of the offset bench's 30 samples, its code step from the spread of the trim bench's step, and an error for each of the 127 steering units from the spread of the trim bench's carry steps, all in the 30-sample transistor record of make mismatch (doc/records/mismatch.md). The search runs as trim_sar does, with the open-phase gain of the fitted loop (2 pi f_u times 12 us). The latch offset is taken as zero, because no mismatch record of the latch exists; referred through the open-phase gain of 150 or more, 10 mV of latch offset moves the input by under 0.07 mV.
 
-The record was made by `make records` on 2026-12-25, from 06:43 UTC, with parameters fitted afresh by the model bench (`signoff sim signoff/twiller.toml model`) on the extracted ota at each corner.
+The record was made by `make records` on 2026-12-25, from 07:02 UTC, at commit 887b7eb, with parameters fitted afresh by the model bench (`signoff sim signoff/twiller.toml model`) on the extracted ota at each corner. Their copies are in twiller/corners/.
 
 ## 1 Inputs from the transistor record
 
@@ -36,9 +36,9 @@ The output noise of the unity-gain buffer integrated from 1 Hz to 10 MHz is list
 
 | corner | model (uV rms) | extracted (uV rms) | white (nV/rtHz) | flicker corner (kHz) |
 |---|---|---|---|---|
-| tt | 477 | 697.79 | 223 | 18.9 |
-| ss_cold | 497 | 661.06 | 247 | 19.8 |
-| ff_hot | 503 | 841.98 | 199 | 18.0 |
+| tt | 477 | 698 | 223 | 18.9 |
+| ss_cold | 497 | 661 | 247 | 19.8 |
+| ff_hot | 503 | 842 | 199 | 18.0 |
 
 ## 4 Reduced form
 
@@ -47,11 +47,11 @@ Eq. 17 of the single-Miller review (Section 4.3) is set up from the fitted node 
 | corner | form | f_u (MHz) | PM (deg) | poles (Hz) | zeros (Hz) |
 |---|---|---|---|---|---|
 | tt | eq. 17 | 0.84 | 22.3 | 0.0418, 2.68e+05, 5.05e+07, 1.81e+08 | 8.74e+06, 1.55e+08 |
-| tt | node equations | 2.6638 | 72.261 | 0.0426, 7.27e+04, 2.8e+06, 2.8e+06, 4.03e+06, 1.58e+07, 1.58e+07 | 7.27e+04, 2.34e+06, 3.35e+06, 8.74e+06, 1.29e+07 |
+| tt | node equations | 2.66 | 72.3 | 0.0426, 7.27e+04, 2.8e+06, 2.8e+06, 4.03e+06, 1.58e+07, 1.58e+07 | 7.27e+04, 2.34e+06, 3.35e+06, 8.74e+06, 1.29e+07 |
 | ss_cold | eq. 17 | 0.68 | 25.8 | 0.0172, 2.74e+05, 4.08e+07, 1.45e+08 | 8.31e+06, 1.24e+08 |
-| ss_cold | node equations | 1.812 | 75.756 | 0.0178, 6e+04, 2.52e+06, 2.52e+06, 4.13e+06, 1.41e+07, 1.41e+07 | 5.99e+04, 1.95e+06, 3.16e+06, 8.31e+06, 1.25e+07 |
+| ss_cold | node equations | 1.81 | 75.8 | 0.0178, 6e+04, 2.52e+06, 2.52e+06, 4.13e+06, 1.41e+07, 1.41e+07 | 5.99e+04, 1.95e+06, 3.16e+06, 8.31e+06, 1.25e+07 |
 | ff_hot | eq. 17 | 0.98 | 19.5 | 2.22, 2.45e+05, 6.17e+07, 2.24e+08 | 8.85e+06, 1.91e+08 |
-| ff_hot | node equations | 3.6718 | 62.208 | 2.25, 8.78e+04, 2.79e+06, 3.38e+06, 3.38e+06, 1.91e+07, 1.91e+07 | 8.77e+04, 2.81e+06, 2.85e+06, 8.87e+06, 1.76e+07 |
+| ff_hot | node equations | 3.67 | 62.2 | 2.25, 8.78e+04, 2.79e+06, 3.38e+06, 3.38e+06, 1.91e+07, 1.91e+07 | 8.77e+04, 2.81e+06, 2.85e+06, 8.87e+06, 1.76e+07 |
 
 ## 5 Failures
 
