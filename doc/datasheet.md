@@ -115,7 +115,7 @@ After en rises the search holds the buffer in unity gain at code 64 while the bi
 | 130 us | final code applied, loop closed, done rises |
 | 150 us | offset measured as v(out) - v(ref) |
 
-The run below is the system bench at tt (`make plots`, commit 3be687f, extracted ota), with no offset injected. It ends at code 63 with 0.28 mV of offset.
+The run below is the system bench at tt (`make plots`, commit c7f585f, extracted ota), with no offset injected. It ends at code 63 with 0.28 mV of offset.
 
 ![Power-up calibration at tt](calibration.png)
 
@@ -137,7 +137,7 @@ The histogram below sets the model's residual at tt beside the 30 transistor sam
 
 The loop is designed from the circuit's node equations, with eq. 17 of Grasso, Marano, Palumbo and Pennisi, "Single Miller capacitor frequency compensation techniques: Theoretical comparison and critical review" (Section 4.3) as their reduced form. Only the share k = gmc1/(gmc1 + gmc2) = 5/13 of the Miller current reaches V1, so the unity-gain frequency is gm1/(k Cc). The feed-forward zero gm1 gm2/(gmf1 Co1) lies at 8.7 MHz at tt in both forms. V2 is damped by Co2 (1 pF) in series with RD (60 kOhm), and the class-AB coupling makes a pole and zero pair near 73 kHz that cancel. The damping term of eq. 17 rests on gmc2 = gm2 and Ra = 1/gmc of the circuit that the review analyses, which this OTA does not have, so the reduced form puts a real pole near 270 kHz and gives 19 to 26 deg of margin where the node equations give 62 to 76 deg (doc/records/model.md, section 4). The margins of the buffer are therefore taken from the node equations and the transistors, never from eq. 17.
 
-The loop gain of the extracted ota at the three corners is plotted below with the fitted model (model bench of `make plots`, commit 3be687f).
+The loop gain of the extracted ota at the three corners is plotted below with the fitted model (model bench of `make plots`, commit c7f585f).
 
 ![Loop gain and phase](loop.png)
 
@@ -145,7 +145,7 @@ The model's compensation design is checked against the closed forms by a known-a
 
 ## 7 Supply rejection and noise
 
-The rejection of vdd ripple in unity gain is plotted below, extracted and model (model bench of `make plots`, commit 3be687f). At 1 kHz it rests on the replica of buffer 1 on the left fold node, which cancels the supply-dependent part of the buffer current at V1.
+The rejection of vdd ripple in unity gain is plotted below, extracted and model (model bench of `make plots`, commit c7f585f). At 1 kHz it rests on the replica of buffer 1 on the left fold node, which cancels the supply-dependent part of the buffer current at V1.
 
 ![Supply rejection](rejection.png)
 
