@@ -170,34 +170,28 @@ def fit(folder, header, netlist, vdd, temp):
     return params.check(fitted, "fitted parameters")
 
 
+def loop_figures(frequency, loop_gain):
+    ugf, pm, gm = response.margins(frequency, loop_gain)
+    return {"gain_db": response.level_db(frequency, loop_gain, 10.0), "ugf_mhz": ugf / 1e6,
+            "pm_deg": pm, "gain_margin_db": gm}
+
+
 def transistor_figures(folder):
     """The figures of the block runs themselves, for comparison."""
     frequency, _, loop = node_voltages(folder, "loop")
-    loop_gain = -loop["v(out)"] / loop["v(sense)"]
     _, _, supply = node_voltages(folder, "supply")
     noise_frequency, noise_vectors = spicedata.read(folder / "noise.txt")
-    ugf, pm, gm = response.margins(frequency, loop_gain)
-    return {
-        "gain_db": response.level_db(frequency, loop_gain, 10.0),
-        "ugf_mhz": ugf / 1e6,
-        "pm_deg": pm,
-        "gain_margin_db": gm,
-        "psrr_1k_db": -response.level_db(frequency, supply["v(out)"], 1e3),
-        "noise_uv": noise.integrated(noise_frequency, noise_vectors["onoise_spectrum"]) * 1e6,
-    }, frequency
+    figures = loop_figures(frequency, -loop["v(out)"] / loop["v(sense)"])
+    figures["psrr_1k_db"] = -response.level_db(frequency, supply["v(out)"], 1e3)
+    figures["noise_uv"] = noise.integrated(noise_frequency, noise_vectors["onoise_spectrum"]) * 1e6
+    return figures, frequency
 
 
 def model_figures(parameters, frequency):
-    loop_gain = node.loop_gain(parameters["ota"], frequency)
-    ugf, pm, gm = response.margins(frequency, loop_gain)
-    return {
-        "gain_db": response.level_db(frequency, loop_gain, 10.0),
-        "ugf_mhz": ugf / 1e6,
-        "pm_deg": pm,
-        "gain_margin_db": gm,
-        "psrr_1k_db": float(node.rejection_db(parameters, [1e3])[0]),
-        "noise_uv": noise.integrated_output(parameters) * 1e6,
-    }
+    figures = loop_figures(frequency, node.loop_gain(parameters["ota"], frequency))
+    figures["psrr_1k_db"] = float(node.rejection_db(parameters, [1e3])[0])
+    figures["noise_uv"] = noise.integrated_output(parameters) * 1e6
+    return figures
 
 
 def main():
