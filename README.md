@@ -17,7 +17,7 @@ twiller is a self-calibrating 0.9 V reference buffer for SKY130 mixed-signal chi
 
 ## 1 Results
 
-The binding figures of the specification are listed below at the three corners. They come from `signoff run signoff/twiller.toml` on commit 3f7d954 of 25 December 2026, which ended SIGNOFF PASS, with the ota simulated from its extraction and the bias, switch and latch from their sheets; `signoff run signoff/ota.toml` on commit 14ba800, whose circuit and layout are the same, passed DRC, LVS and the ota's own rows. signoff labels the rows of a models configuration "on the schematic", but the ota in them is its extraction. doc/datasheet.md gives every figure with its source.
+The binding figures of the specification are listed below at the three corners. They come from `signoff run signoff/twiller.toml` on commit 3f7d954 of 25 December 2026, which ended SIGNOFF PASS, with the ota simulated from its extraction and the bias, switch and latch from their sheets; `signoff run signoff/ota.toml` on commit 14ba800, whose circuit and layout are the same, passed DRC, LVS and the ota's own rows. signoff labels the rows of a models configuration "on the schematic", but the ota in them is its extraction. `.ci/run` repeated both runs on a clean clone of commit 3a0bd5f with an empty HOME, with the same figures, in 10 min 27 s. doc/datasheet.md gives every figure with its source.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

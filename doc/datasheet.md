@@ -64,7 +64,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capa
 
 ## 4 Electrical characteristics
 
-Every figure below is marked by its source. Extracted means the ota simulated from its capacitance-only extraction inside the whole buffer, with bias, switch and latch from their sheets with estimated wire loads. Schematic means the ota from its sheet. Model means the Python model fitted at the same corner. Unless a row says otherwise, the figures come from `signoff run signoff/twiller.toml` on commit 3f7d954 (25 December 2026), which ended SIGNOFF PASS. Minimum and maximum are taken over tt, ss_cold and ff_hot, and typical is tt.
+Every figure below is marked by its source. Extracted means the ota simulated from its capacitance-only extraction inside the whole buffer, with bias, switch and latch from their sheets with estimated wire loads. Schematic means the ota from its sheet. Model means the Python model fitted at the same corner. Unless a row says otherwise, the figures come from `signoff run signoff/twiller.toml` on commit 3f7d954 (25 December 2026), which ended SIGNOFF PASS, and `.ci/run` gave the same figures on a clean clone of commit 3a0bd5f. Minimum and maximum are taken over tt, ss_cold and ff_hot, and typical is tt.
 
 | parameter | limit | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -206,5 +206,7 @@ The items below stand in signoff/pending, which CI prints, with their reasons.
 | trim_range_3sigma | beyond the specification: the 34.2 mV range at ss_cold covers 15 mV plus 2.5 sigma of the untrimmed offset, short of the 3 sigma planned |
 | crossing_ss_lo_gain_margin | beyond the specification: 9.7 dB of gain margin at the crossing ss_lo against the project's own 10 dB row, while every row of the specification holds there |
 | power_on_reset | a feature beyond the specification: en must stay low until vdd is in range and clk runs |
+
+signoff notes that the step, step_high and offset benches reached their operating points only through ngspice's transient fallback. Those benches are transients whose rows are met, and the note stays open.
 
 The buffer is specified for a 100 pF load. A 1 nF load needs a larger Miller capacitor switched in for that load, which is not built.
