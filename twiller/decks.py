@@ -15,7 +15,7 @@ def probe(node):
     return "out" if node == "out" else f"xdut.xota.{node}"
 
 
-def _circuit(header, netlist, code_source):
+def _circuit(header, netlist):
     """The buffer in unity gain on 100 pF, as the loop and psrr benches hold it."""
     return f"""\
 .include {header}
@@ -33,7 +33,7 @@ vinp    inp_source 0 dc 0.9 ac 0
 rinp    inp_source inp 1k
 ven     en_source 0 {{vdd}}
 ren     en_source en 1k
-{code_source}
+{_code_sources()}
 rloop_open code_low loop_open 1k
 rfire      code_low fire      1k
 vcode_low  code_low 0 0
@@ -80,7 +80,7 @@ def small_signal(header, netlist, vdd):
                  f"print offset_code{code}_mv"]
     body = "\n".join(runs)
     return f"""* twiller model fit, small-signal runs
-{_circuit(header, netlist, _code_sources())}
+{_circuit(header, netlist)}
 {injections}
 .option klu
 
@@ -100,7 +100,7 @@ op
 def noise(header, netlist):
     """Input-referred noise of the buffer at code 64; KLU breaks .noise."""
     return f"""* twiller model fit, noise
-{_circuit(header, netlist, _code_sources())}
+{_circuit(header, netlist)}
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,8 +20,7 @@ def integrated_output(parameters, low=1.0, high=10e6, points_per_decade=50):
     decades = np.log10(high / low)
     frequency = np.logspace(np.log10(low), np.log10(high), int(decades * points_per_decade) + 1)
     gain = np.abs(node.closed_loop(parameters["ota"], frequency))
-    density = input_density(parameters["noise"], frequency) * gain
-    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+    return integrated(frequency, input_density(parameters["noise"], frequency) * gain, low, high)
 
 
 def integrated(frequency, density, low=1.0, high=10e6):
