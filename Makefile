@@ -55,12 +55,24 @@ build/subckt/%.spice: build/xschem/%.spice
 	@grep -q '^\.ends' $@ || { echo "make: no subcircuit in $<"; exit 1; }
 
 # ---- generated benches -----------------------------------------------
-# cc_loop runs on a copy of the ota sheet whose Cc top plate is cut from vc
-# for a return-ratio probe, which no deck can do inside a listed cell.
-decks: build/bench/cc_loop.spice
+# cc_loop runs on a copy of the ota whose Cc top plate is cut from vc for a
+# return-ratio probe, which no deck can do inside a listed cell. One copy is
+# taken from the sheet and one from the drawn ota's extraction, which
+# signoff extract writes after its LVS.
+decks: build/bench/cc_loop.spice build/bench/cc_loop_extracted.spice
 
-build/bench/cc_loop.spice: build/xschem/ota.spice netlist/twiller_analog.spice bench/loop.spice bench/cc_loop_deck.py
-	$(PYTHON) bench/cc_loop_deck.py build/xschem/ota.spice netlist/twiller_analog.spice bench/loop.spice $@
+CC_LOOP_INPUTS := netlist/twiller_analog.spice bench/loop.spice bench/cc_loop_deck.py
+
+build/bench/cc_loop.spice: build/xschem/ota.spice $(CC_LOOP_INPUTS)
+	$(PYTHON) bench/cc_loop_deck.py $< netlist/twiller_analog.spice bench/loop.spice $@
+
+build/bench/cc_loop_extracted.spice: build/extracted/ota.spice $(CC_LOOP_INPUTS)
+	$(PYTHON) bench/cc_loop_deck.py $< netlist/twiller_analog.spice bench/loop.spice $@ "the ota's extraction"
+
+build/extracted/ota.spice: build/layout/ota.gds build/xschem/ota.spice signoff/ota.toml
+	@rm -f $@
+	$(SIGNOFF) extract signoff/ota.toml ota
+	@test -s $@ || { echo "make: signoff extract wrote no netlist for ota"; exit 1; }
 
 # ---- layout ----------------------------------------------------------
 # Magic draws the ota with the kit's device generators; its log is kept
@@ -113,7 +125,7 @@ test: all
 SWEEP_CONFIG     := sweeps/crossings.toml
 SWEEP_JOBS       := 2
 CROSSINGS        := ss_lo ff_lv ss_hot ff_cold
-CROSSING_BENCHES := loop cc_loop psrr step startup trim system
+CROSSING_BENCHES := loop cc_loop cc_loop_extracted psrr step startup trim system
 SWEEP_CORNERS    := tt ss_cold ff_hot $(CROSSINGS)
 CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=%.$(corner))) \
                     $(SWEEP_CORNERS:%=loop_estimate.%)

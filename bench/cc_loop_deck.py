@@ -6,8 +6,9 @@ import sys
 from pathlib import Path
 
 SUFFIX = "_cc_break"
-CAPACITOR = "xcc"
+CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 BROKEN_NODE = "vc"
+OTHER_PLATE = "out"
 TOP_PLATE = "cc_top"
 MARGIN_START = "* ---- gain margin"
 MARGIN_END = "* ---- margins, for a negative-feedback loop only"
@@ -175,8 +176,15 @@ def subcircuit_form(netlist):
     return re.sub(r"(?m)^\.end[ \t]*$", "", text)
 
 
+def is_cc(found):
+    """A MIM capacitor between vc and out, by any instance name, as on the sheet or in the extraction."""
+    if not found[0][2].lower().startswith("x") or len(found) < 4:
+        return False
+    return found[3][2] == CAPACITOR_MODEL and sorted(word[2] for word in found[1:3]) == sorted((BROKEN_NODE, OTHER_PLATE))
+
+
 def broken_ota(netlist, cell="ota"):
-    """The cell's sheet netlist, renamed, with Cc's vc terminal moved to the probe."""
+    """The cell's netlist, renamed, with Cc's vc terminal moved to the probe."""
     text = subcircuit_form(netlist)
     names = re.findall(r"(?mi)^\.subckt\s+(\S+)", text)
     if cell not in names:
@@ -187,15 +195,13 @@ def broken_ota(netlist, cell="ota"):
         keyword = found[0][2].lower() if found else ""
         if keyword == ".subckt":
             current = found[1][2].lower()
-        if keyword == CAPACITOR and current == cell + SUFFIX:
-            nodes = [word for word in found[1:3] if word[2] == BROKEN_NODE]
-            if len(nodes) != 1:
-                raise ValueError(f"{CAPACITOR} has no single terminal on {BROKEN_NODE}")
-            line = splice(line, nodes[0][:2], TOP_PLATE) + "\n" + PROBE
+        if found and current == cell + SUFFIX and is_cc(found):
+            node = [word for word in found[1:3] if word[2] == BROKEN_NODE][0]
+            line = splice(line, node[:2], TOP_PLATE) + "\n" + PROBE
             breaks += 1
         lines.append(line)
     if breaks != 1:
-        raise ValueError(f"{cell} holds {breaks} instances {CAPACITOR}")
+        raise ValueError(f"{cell} holds {breaks} capacitors {CAPACITOR_MODEL} between {BROKEN_NODE} and {OTHER_PLATE}")
     return "\n".join(lines) + "\n"
 
 
@@ -208,7 +214,8 @@ def margin_block(loop_deck):
 
 
 
-def cc_loop_deck(ota_netlist, wiring, loop_deck, cell_includes=CELL_INCLUDES, code64="../../bench/code64.spice"):
+def cc_loop_deck(ota_netlist, wiring, loop_deck, cell_includes=CELL_INCLUDES, code64="../../bench/code64.spice",
+                 source="the ota sheet netlist"):
     cells = "".join(f".include {path}\n" for path in cell_includes)
     found = re.search(r"(?ms)^\.subckt twiller_analog\b.*?^\.ends\b[^\n]*\n", wiring)
     if not found:
@@ -220,13 +227,13 @@ def cc_loop_deck(ota_netlist, wiring, loop_deck, cell_includes=CELL_INCLUDES, co
 * twiller return ratio of the loop through Cc
 * ---------------------------------------------------------------------------
 * cc_loop.spice
-* Written by bench/cc_loop_deck.py from the ota sheet netlist
+* Written by bench/cc_loop_deck.py from {source}
 * ---------------------------------------------------------------------------
 
-* This bench runs on a copy of the ota's sheet, never on its extraction, since
-* a deck cannot split a net inside a cell that signoff supplies. The loop
-* out, Cc, vc, the buffers MG1 and MG2, V1 and V2 and the output stage is
-* broken between Cc's top plate and vc.
+* This bench runs on a renamed copy of the ota, since a deck cannot split a
+* net inside a cell that signoff supplies. The loop out, Cc, vc, the buffers
+* MG1 and MG2, V1 and V2 and the output stage is broken between Cc's top
+* plate and vc.
 {cells}
 {broken_ota(ota_netlist)}
 {wiring}
@@ -236,8 +243,9 @@ def cc_loop_deck(ota_netlist, wiring, loop_deck, cell_includes=CELL_INCLUDES, co
 """
 
 
-def main(ota_netlist, wiring, loop_deck, output):
-    deck = cc_loop_deck(Path(ota_netlist).read_text(), Path(wiring).read_text(), Path(loop_deck).read_text())
+def main(ota_netlist, wiring, loop_deck, output, source="the ota sheet netlist"):
+    deck = cc_loop_deck(Path(ota_netlist).read_text(), Path(wiring).read_text(), Path(loop_deck).read_text(),
+                        source=source)
     deck = re.sub(r"\n{3,}", "\n\n", deck)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(deck)
@@ -245,6 +253,6 @@ def main(ota_netlist, wiring, loop_deck, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: cc_loop_deck.py OTA_NETLIST TWILLER_ANALOG LOOP_DECK OUTPUT")
+    if len(sys.argv) not in (5, 6):
+        sys.exit("usage: cc_loop_deck.py OTA_NETLIST TWILLER_ANALOG LOOP_DECK OUTPUT [SOURCE]")
     main(*sys.argv[1:])

@@ -89,7 +89,7 @@ set capacitors {
     CC   54  54  vc   out
     CB   48  48  v2   pgate
     CBG  45  45  buffer_gate vss
-    CO1  35  35  v1   vss
+    CO1  45  45  v1   vss
     CO2  22  22  v2   damp
 }
 set resistors {

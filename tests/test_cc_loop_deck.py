@@ -31,6 +31,22 @@ def test_cc_moves_to_the_probe_and_subcircuits_are_renamed():
     assert "rin     vc vss 1k" in text
 
 
+@pytest.mark.parametrize("line, broken", [
+    ("X170 vc out sky130_fd_pr__cap_mim_m3_1 l=54 w=54", "X170 cc_top out sky130_fd_pr__cap_mim_m3_1 l=54 w=54"),
+    ("X170 out vc sky130_fd_pr__cap_mim_m3_1 l=54 w=54", "X170 out cc_top sky130_fd_pr__cap_mim_m3_1 l=54 w=54"),
+])
+def test_cc_is_found_by_its_plates_in_an_extraction(line, broken):
+    text = broken_ota(STAND_IN.replace("XCC vc out sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1", line))
+    assert broken in text
+    assert "vcc_probe cc_top vc dc 0 ac 0" in text
+
+
+def test_other_capacitor_on_vc_is_left_alone():
+    text = broken_ota(STAND_IN.replace("rin     vc vss 1k", "X9 vc vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5"))
+    assert "X9 vc vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5" in text
+    assert text.count("cc_top") == 3
+
+
 def test_instances_of_renamed_subcircuits_follow():
     text = broken_ota((ROOT / "tests" / "cases" / "sweeps" / "ota_small.spice").read_text()
                       .replace("ota_small", "ota").replace("XCC out vss", "XCC vc out"))
@@ -39,6 +55,7 @@ def test_instances_of_renamed_subcircuits_follow():
 
 
 @pytest.mark.parametrize("change", [("XCC vc out", "XCC out vss"), ("XCC vc out", "XCC vc vc"),
+                                    ("XCC vc out sky130_fd_pr__cap_mim_m3_1", "XCC vc out sky130_fd_pr__cap_mim_m4_2"),
                                     ("**.subckt ota ", "**.subckt amplifier ")])
 def test_netlist_without_one_cc_on_vc_fails(change):
     assert change[0] in STAND_IN
@@ -46,9 +63,11 @@ def test_netlist_without_one_cc_on_vc_fails(change):
         broken_ota(STAND_IN.replace(*change))
 
 
-def test_second_cc_fails():
+@pytest.mark.parametrize("second", ["XCC vc out sky130_fd_pr__cap_mim_m3_1 W=1 L=1",
+                                    "X12 out vc sky130_fd_pr__cap_mim_m3_1 l=1 w=1"])
+def test_second_cc_fails(second):
     with pytest.raises(ValueError):
-        broken_ota(STAND_IN.replace("rin     vc vss 1k", "XCC vc out sky130_fd_pr__cap_mim_m3_1 W=1 L=1"))
+        broken_ota(STAND_IN.replace("rin     vc vss 1k", second))
 
 
 def test_loop_deck_without_its_margin_section_fails():

@@ -168,10 +168,11 @@ C {devices/lab_pin.sym} 2700 130 0 1 {name=l51 lab=out}
 T {Cc, 6.1 pF sets the unity-gain
 frequency; bottom plate on out} 2600 165 0 0 0.2 0.2 {}
 N 2700 70 2700 40 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 310 0 0 {name=CO1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 310 0 0 {name=CO1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2550 340 0 1 {name=l52 lab=vss}
-T {Co1, 2.6 pF; smaller values
-lift the phase margin} 2650 300 0 0 0.2 0.2 {}
+T {Co1, 4.1 pF; holds the MG1 share
+of the inner loop through Cc under
+its crossover at ss_lo} 2650 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 390 0 0 {name=CO2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 T {with RD damps the inner loop through
 Cc, MG2 and the output stage} 3540 375 0 1 0.2 0.2 {}
