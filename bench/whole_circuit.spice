@@ -13,7 +13,7 @@ ren en_source en 1k
 .control
 set num_threads=1
 save v(out) v(ref) v(done) v(vdd) i(vsupply) v(xtwiller.trim6) v(xtwiller.trim5) v(xtwiller.trim4)
-+ v(xtwiller.trim3) v(xtwiller.trim2) v(xtwiller.trim1) v(xtwiller.trim0)
++ v(xtwiller.trim3) v(xtwiller.trim2) v(xtwiller.trim1) v(xtwiller.trim0) v(xtwiller.loop_open)
 tran 10n 152u 0 10n
 
 * waveform for the datasheet, written before the vector done is defined
@@ -43,5 +43,36 @@ print error_mv code done
 meas tran search_supply avg i(vsupply) from=20u to=130u
 let idd_search_ua = -search_supply*1e6
 print idd_search_ua
+
+* ---- ring before each opening of the loop ---------------------------------
+* Each window ends where loop_open starts to rise (10% of the supply), which
+* leaves out the charge that the switch throws onto ref as it opens. Each
+* measure is preset, because a failed one keeps the value of the last
+* opening. The figure is printed only if all seven openings were measured.
+let recovery = v(out) - v(ref)
+let edge_level = 0.1*supply
+let recovery_pp = 0
+let measured = 0
+let opening = 1
+while opening le 7
+  let opening_edge = -1
+  let opening_pp = -1
+  meas tran opening_edge when v(xtwiller.loop_open)=$&edge_level rise=$&opening
+  if opening_edge gt 1u
+    let window_start = opening_edge - 1u
+    meas tran opening_pp pp recovery from=$&window_start to=$&opening_edge
+    if opening_pp ge 0
+      let measured = measured + 1
+      let recovery_pp = max(recovery_pp, opening_pp)
+    end
+  end
+  let opening = opening + 1
+end
+if measured eq 7
+  let recovery_pp_mv = recovery_pp*1000
+  print recovery_pp_mv
+else
+  echo "no recovery figure: fewer than seven openings of the loop were measured"
+end
 
 .endc

@@ -105,6 +105,34 @@ def test_whole_circuit_averages_the_supply_over_the_search(tmp_path, search, out
     assert values["idd_search_ua"] == pytest.approx(expected, rel=0.01), log
 
 
+# ---- whole circuit: ring before each opening of the loop --------------
+@pytest.mark.parametrize("early, late", [("0.4m", "1.2m"), ("1.2m", "0.4m")])
+def test_recovery_takes_the_larger_ring_before_an_opening(tmp_path, early, late):
+    values, log = whole_circuit(tmp_path, ring_early=early, ring_late=late)
+    assert values["recovery_pp_mv"] == pytest.approx(1.2, rel=0.02), log
+
+
+def test_recovery_reads_a_small_ring_in_full(tmp_path):
+    values, log = whole_circuit(tmp_path, ring_early="0.6m", ring_late="0")
+    assert values["recovery_pp_mv"] == pytest.approx(0.6, rel=0.02), log
+
+
+@pytest.mark.parametrize("openings", [6, 1])
+def test_recovery_with_too_few_openings_gives_no_figure(tmp_path, openings):
+    values, log = whole_circuit(tmp_path, openings=openings)
+    assert "recovery_pp_mv" not in values, log
+    assert values["code"] == 83, log
+
+
+def test_recovery_without_the_loop_open_node_gives_no_figure(tmp_path):
+    text = case("trim_code.spice")
+    assert "ropen open loop_open 1" in text
+    deck = "* trim code case\n" + text.replace("ropen open loop_open 1", "ropen open other 1")
+    values, log = run(deck + control_block("whole_circuit.spice") + ".end\n", tmp_path)
+    assert "recovery_pp_mv" not in values, log
+    assert values["code"] == 83, log
+
+
 # ---- calibration after an en glitch ------------------------------------
 def glitch(folder, **parameters):
     text = ("* glitch code case\n" + case("glitch_code.spice", **parameters)
