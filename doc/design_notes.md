@@ -212,3 +212,19 @@ The crossing run of the loop bench at ss_lo (make crossings, 25 December 2026, c
 ### 8.11 Saturation margins of revision B
 
 The headroom record of revision B (make headroom, 25 December 2026) first read the trim-reference sensor MDS saturated at ss_lo, with the boost still on. Its deck took the loop bench's netlist but not that bench's 200 us transient fallback (design note 8.9), and the default 10 us fallback stopped before the boost ended. The deck now runs the same fallback, and MDS reads -14 mV there, in triode as designed. Seven devices remain below the 50 mV margin: MG1, MG2 and MRP at ff_hot (7 mV) and ss_hot (22 mV), where the buffer cascode level from MB9 and MB10 sits too close to vc; MTL and MTR at ss_cold and ss_lo (34 to 40 mV), where a pfet_01v8 at L = 12 um needs about 1.2 V of gate drive; MNCR at ff_hot (34 mV); and MBFN at ss_lo and ss_hot (-17 and -8 mV), in triode under the 6/12 diode MBF, so the folding sources carry less than their mirrored share at the slow corners. Every row of the specification and of the project holds at those corners, and the records of this revision were made with these levels. The fix is a fold bias with less gate drop (a wider MBF) and a buffer cascode level that tracks vc; it is not built.
+
+## 9 Revision C
+
+Revision C is sized on the ota sheet. The figures below come from `signoff sim sweeps/crossings.toml BENCH --corner X --schematic --samples 0` at the corners named, on the commit named in each entry.
+
+### 9.1 Ring after a return from the upper rail
+
+On revision B's sheet (the circuit of commit 63b2b82) the ring before an opening of the loop, recovery_pp_mv, read 22.0 mV in cal_pos at ss_cold, 19.3 mV in cal_pos and 8.29 mV in cal_neg at ss_lo, and 1.05 mV in cal_pos at ff_cold, while every other run of system, cal_pos and cal_neg at the seven corners stayed at or below 0.48 mV. Each large figure followed an open phase that ended with out at the upper rail. V2 then sat at 0.02 to 0.04 V with MON off, and RB had brought pgate back to pgate_bias, so CB held about 0.7 V less than at the quiescent point. When the loop closed, V2 climbed for 0.4 to 0.6 us before MON conducted, rose to 0.85 to 0.92 V and kicked pgate through CB 0.75 to 0.81 V above pgate_bias, which turned MOP off. The stage then toggled between its halves, with MON and MOP each falling under 1.2 uA in turn, and out rang with 43 to 72 mV peak to peak at 3 to 6 MHz until RB restored pgate. Returns from the lower rail drove MOP to 1.4 to 2.2 mA for a moment but kept both devices on and left no ring. A clamp (MVI, MVD, MVF, MVE) now holds V2 55 to 135 mV below its quiescent level, depending on the corner, while out sits at the upper rail. The same runs on commit 9df110f read 0.015 to 0.140 mV, with the same codes as before.
+
+### 9.2 Replica follower on V2
+
+The first clamp was an nfet follower from vdd onto V2, whose gate came from a stack of two diodes fed by 1 uA from pbias, one a replica of MON at about a fifth of its current density and one a replica of the follower at 1/16 of its width. The figures of this entry come from a copy of the sheet with that clamp on the circuit of commit 63b2b82. At the quiescent point the replica level sat only 47 to 106 mV below V2 over the seven corners, so the follower carried 2.2 to 4.4 uA. The loop bench at tt read 56.9 deg and 101.5 dB, against 86.0 deg and 109.3 dB without the clamp, and the pfet that fed the stack had -88 and -119 mV of saturation margin at ss_cold and ss_lo. A follower's current falls only by e for every n Ut that V2 rises above its level, so one that holds the 22 uA of MS2 within 0.1 V still draws microamps at the quiescent point, where V2 has a high impedance. The clamp now senses V2 with MVD, a small copy of MON, against a 0.6 uA reference. Above the clamp level MVD holds clamp_drive at vss and the follower MVF is cut off with a negative gate-source voltage, and below it clamp_drive rises towards vdd. The sheet then matches revision B's loop figures within 0.1 deg and 0.1 dB.
+
+### 9.3 Window edge inside the switch transient
+
+The recovery windows first ended where loop_open crossed half the supply. The calibration switch starts to move ref about 0.25 ns before that point, and at ff_cold this kick gave 0.34 to 0.46 mV in cal_pos at openings that had no ring on revision B's sheet. The windows now end where loop_open passes 10% of the supply, and the same openings read 0.0002 to 0.05 mV (the circuit and measure of commit 63b2b82).
