@@ -67,6 +67,10 @@ set devices {
     MDBS   n   1     0.5   1  1  dac_boost      boost_on       dac_ref
     MDP    p   0.42  20    1  1  boost_on       pbias          vdd
     MDS    n   19.2  4     2  1  boost_on       dac_ref        vss
+    MVI    p   0.42  2     1  1  clamp_drive    pbias          vdd
+    MVD    n   1.7   0.5   1  1  clamp_drive    v2             vss
+    MVF    nl  4     0.5   1  1  vdd            clamp_drive    v2
+    MVE    n   0.5   0.5   1  1  clamp_drive    en_b           vss
 }
 
 # Trim DAC, one line per role; {b} is the bit, and W, L and fingers may
@@ -109,13 +113,13 @@ set ports {vdd vss inp inn out ibias en trim6 trim5 trim4 trim3 trim2 trim1 trim
 
 set rows {
     {MB3 MB5 MB6 MB8 MB11 MQP MP2D MP2O MDR MDRC MBF MEIP MEP MDB MDP
-     MCL MCR MP2I MP2C MOP MOP DACP}
+     MCL MCR MP2I MP2C MOP MOP MVI DACP}
     {dummy:MTL MTL MTR MTR MTL MTL MTR MTR MTL dummy:MTL}
     {[ dummy:M1A M1A M1B M1B M1A M1A M1B M1B M1A M1A M1B M1B M1A dummy:M1A ]
      dummy:MFP MFP DACN}
     {[ dummy:M1A M1B M1A M1A M1B M1B M1A M1A M1B M1B M1A M1A M1B dummy:M1A ]
      dummy:MFN MFN dummy:MNL MNL MNR MNR MNL dummy:MNL MNCL MNCR MT MFT
-     MB1 MB2 MB4 MB7 MB9 MB10 MB12 MQN M2 MS2 MS2C MBFN MEIN MEN MDBS MDS}
+     MB1 MB2 MB4 MB7 MB9 MB10 MB12 MQN M2 MS2 MS2C MBFN MEIN MEN MDBS MDS MVD MVF MVE}
     {dummy:MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MRPS MGS dummy:MGS}
     {dummy:MGS MGS MRPS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS dummy:MGS}
     {MG1 MG2 MRP MGC1 MGC2 MRPC MON}
