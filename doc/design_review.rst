@@ -2,12 +2,12 @@
 twiller design review of the plan
 ==================================
 
-The plan was reviewed twice before and during the first transistor build. Each finding below gives the failing case, its severity, the fix now in the design or the reason for none, and the bench or run that covers it. Figures are from the schematic at the corners named, in the whole sign-off run of signoff/twiller.toml unless another run is named.
+The plan was reviewed before the first transistor build and again before each revision, and revision B was reviewed once more as built. Each finding below gives the failing case, its severity, the fix now in the design or the reason for none, and the bench or run that covers it. Figures are from the schematic at the corners named, in the whole sign-off run of signoff/twiller.toml unless another run is named.
 
 1 Findings
 ==========
 
-The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, the review of the first cut R3-1 to R3-5, and the review of the plan of revision B and the 1 nF mode R4-1 to R4-8. The 1 nF mode is not built yet, so R4-2, R4-3 and R4-6 to R4-8 name the runs that are planned for it.
+The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, the review of the first cut R3-1 to R3-5, the review of the plan of revision B and the 1 nF mode R4-1 to R4-8, the review of revision B as built R5-1 to R5-7, and the review of the plan of revision C and of the re-planned 1 nF mode R6-1 to R6-6. The 1 nF mode is not built yet, so R4-2, R4-3, R4-6 to R4-8, R5-1, R5-2, R6-1 to R6-3, R6-5 and R6-6 name the runs that are planned for it.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +168,68 @@ The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, the rev
      - breaks phase_margin_1nf
      - Planned: Cc1n near 1.5 Cc, resized on this revision. Not built in this revision.
      - planned: loop_1nf with ring, and the load-range record
+   * - R5-1
+     - Cc1n of 1.5 Cc switched onto vc, as first planned for the 1 nF mode, left the inner loop through Cc 10 to 12 degrees at ss_lo and 21 to 24 degrees at tt and ff_hot with 0.7 to 1.4 nF, because Cc1n lowers the vc pole more than the inner crossover falls.
+     - breaks the 1 nF mode as planned
+     - Planned: the mode is planned again on revision C's node equations. Not built in this revision.
+     - planned: cc_loop and cc_loop_extracted with load_1n high at ss_lo, tt and ff_hot with 0.7, 1 and 1.4 nF
+   * - R5-2
+     - The same Cc1n left 6.1 dB of gain margin at ff_hot with 1 nF, and 2.9 dB with 1.4 nF.
+     - breaks the 1 nF mode's own 10 dB target
+     - Planned: the mode's Miller capacitance and load range are chosen from ff_hot, ff_lv and ss_lo runs on revision C. Not built in this revision.
+     - planned: loop bench with 0.7, 1 and 1.4 nF at ff_hot and ff_lv
+   * - R5-3
+     - Whenever out returned from a rail, the output stage turned off one half at a time and out rang at 2.5 to 3.5 MHz for microseconds. At ss_cold on the extraction the ring was still 44.8 mV peak to peak in the microsecond before the next opening of the loop (system bench, commit fd3228b).
+     - erodes the calibration margin at ss_cold
+     - Revision C clamps V2: MVD, a 1/18 copy of MON, compares V2 with MON's quiescent level against 0.6 uA from pbias, and once V2 falls 55 to 135 mV below it, MVF pulls V2 up, so MON keeps conducting and CB never kicks pgate past MOP's threshold (design note 9.1). The clamp adds 8.8 fF to V2 and is off at the quiescent point. A clamp on pgate was not needed, since no recovery rang once V2 was held. The ring before an opening is 0.015 mV at ss_cold on the extraction (commit af56aac).
+     - rows recovery_pp, recovery_pp_pos and recovery_pp_neg (1 mV) at every corner; make crossings
+   * - R5-4
+     - The trim carries of 0.76 to 0.87 LSB came from the simulator's 10 GOhm shunts on every node, four of which sat on each DAC sum node.
+     - a simulator setting distorted reported figures
+     - Both configurations shunt with 1 TOhm again. The extracted ota at ss_cold reaches its operating point through the decks' 200 us transient fallback. The trim bench on the extraction gives carries of 0.94 to 0.99 LSB at the three corners, and the disabled supply current at tt falls from 0.11 uA to 0.004 uA (commit fd3228b).
+     - trim rows trim_carry_min and trim_carry_max; disabled bench; make mismatch
+   * - R5-5
+     - MBFN took its gate from ibias and sat in triode at the slow corners, and buffer_cascode did not follow vc, so MG1, MG2 and MRP kept 7 mV of saturation margin at ff_hot.
+     - bias points that do not track the corners
+     - BIAS_FIX
+     - make headroom (doc/records/headroom.md)
+   * - R5-6
+     - The input noise at 100 kHz is 130 nV/rtHz at ss_cold, above the design's own 120 nV/rtHz target, with the buffers, the replica sink, the mirror and the folding sources ahead of the pair.
+     - misses a design target
+     - Not fixed by sizing, because the buffers' flicker noise needs gate area that lowers the vc pole. The stretch row stays listed with its figure.
+     - noise bench at every corner; signoff/pending
+   * - R5-7
+     - The model's integrated output noise was 42% to 50% below the transistors', and its 1 kHz rejection 2.0 dB from theirs at ff_hot.
+     - the model's noise records are wrong by 4.7 to 6 dB
+     - Not fixed in revision C. The model's noise is to be fitted per stage, or from the input-referred spectrum of the .noise run, together with the 1 nF mode. The locked 3 dB row on the rejection holds.
+     - model bench row model_psrr_agreement; planned: an own row on the integrated noise
+   * - R6-1
+     - Buffer, sink and replica fingers switched in with Cc1n would need about 404 uA at tt to give 10 dB at 1.4 nF.
+     - breaks supply_current_1nf
+     - Dropped from the plan of the 1 nF mode.
+     - none needed
+   * - R6-2
+     - Steering buffer fingers from MG2 to MG1 for the 1 nF mode left a right-half-plane pair at 3.2 to 3.6 MHz with 1 nF and made the ota unstable with the outer loop open.
+     - breaks phase_margin_1nf and the search
+     - Dropped from the plan; k stays 10/18.
+     - none needed
+   * - R6-3
+     - With 1 nF the inner loop's crossover falls below the zero of RD and Co2, so holding the vc pole alone found no working point for the mode.
+     - the re-plan found no working point
+     - Planned: Cc1n of about 2 Cc switched in together with more Co2 at the damp node, with no added current. Not built in this revision.
+     - planned: cc_loop and loop_1nf in the mode at every corner and crossing
+   * - R6-4
+     - A floating class-AB source between the output gates needs about 2.05 V at ss_cold, and a minimum selector acting through RB is slower than the ring. 0.1 pF at V2 costs 3.4 degrees and 2.5 dB at ss_cold.
+     - the recovery fix as first written did not fit at 1.62 V
+     - The V2 clamp of R5-3 is off at the quiescent point and adds 8.8 fF. A follower from a replica stack, tried first, drew 2.2 to 4.4 uA at the quiescent point and took 29 degrees of phase margin at tt (design note 9.2).
+     - rows recovery_pp, recovery_pp_pos and recovery_pp_neg; cc_loop and cc_loop_extracted at every corner; make crossings
+   * - R6-5
+     - In the 1 nF mode the open-phase gain falls to about 52 at ss_cold, which triples every error of a decision, and bit 6 opens the loop while out still rises from 0 V.
+     - risk to the 1 nF calibration rows
+     - Planned: a settle length per mode, the recovery rows in the mode and the residual budget shown at every corner. Not built in this revision.
+     - planned: startup with 1 nF from 0 V at ss_cold; cal_neg_1nf; the model's 1000-sample residual in the mode
+   * - R6-6
+     - On the sheet at ss_lo, Cc1n of 2 Cc with Co2 three times larger kept 6.8 to 9.9 dB of gain margin with 0.7 to 1.4 nF, and with Co2 five times larger 0.2 dB at 1.4 nF.
+     - the model's point misses at ss_lo
+     - Planned: Co2 five times larger with Cc1n of 2 Cc as the starting point, chosen with the switch and the plates' parasitics from sheet and extraction runs at ss_lo; the load range at ss_lo may end below 1.4 nF. Not built in this revision.
+     - planned: loop_1nf and cc_loop in the mode at ss_lo on the extraction; the load-range record

@@ -228,3 +228,7 @@ The first clamp was an nfet follower from vdd onto V2, whose gate came from a st
 ### 9.3 Window edge inside the switch transient
 
 The recovery windows first ended where loop_open crossed half the supply. The calibration switch starts to move ref about 0.25 ns before that point, and at ff_cold this kick gave 0.34 to 0.46 mV in cal_pos at openings that had no ring on revision B's sheet. The windows now end where loop_open passes 10% of the supply, and the same openings read 0.0002 to 0.05 mV (the circuit and measure of commit 63b2b82).
+
+### 9.4 Inner loop through Cc at ss_lo
+
+Revision B's extraction kept 8.1 dB of outer gain margin and 24.6 deg in the inner loop through Cc at ss_lo (design note 8.10). The inner loop was run on scratch copies of that extraction with one part changed (loop and cc_loop at ss_lo, commit fd3228b). A smaller RD made it worse: 20 um of res_high_po instead of 30 gave 3.5 dB and 19.7 deg, and 15 um left a 0.66 mV ring. A longer RD recovered the outer margin but not the inner loop (40 um: 15.2 dB and 26.2 deg; 60 um: 14.0 dB and 24.9 deg), and neither did a 1.5 times stronger feed-forward tail (11.9 dB, 21.5 deg). The inner loop's return ratio peaks near 2 MHz and falls at 40 dB per decade to its crossover, where the share of the Cc current that MG1 returns through V1 and M2 still adds the lag of V1's integration. A larger Co1 holds that share down at the crossover: Co1 of 40 um gave 19.6 dB and 35.1 deg, and 45 um gave 20.0 dB and 44.1 deg, at the cost of 6 deg of outer phase margin (65.9 deg). Co2 of 30 um gave 21.1 dB and 34.4 deg. Co1 is now 45 um square. The redrawn ota (commit c20dc7f) reads 44.7 to 69.8 deg in the inner loop, 20.0 to 29.4 dB of gain margin and 65.4 to 83.2 deg of phase margin on its extraction at the seven corners, with ss_lo lowest in all three. The bounding box grew from 127,097 um2 to 130,940 um2.
