@@ -74,13 +74,14 @@ C {devices/lab_pin.sym} 1980 -380 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1980 -350 0 0 {name=l18 lab=vdd}
 T {34 uA, so the mirror keeps 5 uA
 at ss_cold; L=12 halves its offset share} 1880 -375 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 1 {name=MCL L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 1 {name=MCL L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l19 lab=vdd}
-T {short and wide for a low Vsg,
-so MTL keeps its headroom} 1880 -225 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -50 0 1 {name=MNCL L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {32 um for a low Vsg, so MTL
+keeps 50 mV at ss_lo} 1880 -225 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -50 0 1 {name=MNCL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -50 0 0 {name=l20 lab=vss}
-T {wide-swing mirror cascode} 1880 -75 0 1 0.2 0.2 {}
+T {wide-swing mirror cascode;
+L=0.5 leaves MNCR 50 mV at ff_hot} 1880 -75 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 1 {name=MNL L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 130 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l22 lab=vss}
@@ -90,11 +91,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 2300 -350 0 0 {name=MTR L=12 W=96 nf=1 mult=1 ad=
 C {devices/lab_pin.sym} 2320 -380 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 2320 -350 0 1 {name=l24 lab=vdd}
 T {matches MTL} 2430 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=MCR L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=MCR L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -200 0 1 {name=l25 lab=vdd}
 T {matches MCL, also passes
 the Cc current to V1} 2430 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -50 0 0 {name=MNCR L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -50 0 0 {name=MNCR L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -50 0 1 {name=l26 lab=vss}
 T {matches MNCL} 2430 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MNR L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -353,26 +354,41 @@ N 1370 780 1370 920 {}
 N 1330 950 1330 900 {}
 N 1330 900 1370 900 {}
 C {devices/lab_wire.sym} 1370 850 0 0 {name=l112 lab=ncascode}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 750 0 0 {name=MB8 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 750 0 0 {name=MB8 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 720 0 1 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1720 750 0 1 {name=l114 lab=vdd}
-T {feeds the buffer cascode stack} 1810 725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 950 0 0 {name=MB9 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 750 0 0 {name=l1201 lab=pbias_low}
+T {1.2 uA into MB9; on pbias_low, so it
+saturates under buffer_cascode at ss_hot} 1810 725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 950 0 0 {name=MB9 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 950 0 1 {name=l115 lab=vss}
-T {raises buffer_cascode with
-buffer_gate for the longer sinks} 1810 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1100 0 0 {name=MB10 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1130 0 1 {name=l116 lab=vss}
-C {devices/lab_pin.sym} 1720 1100 0 1 {name=l117 lab=vss}
-T {lower diode of the stack} 1810 1075 0 0 0.2 0.2 {}
+T {narrow diode on vc_replica; its extra
+overdrive over MGC1 leaves MG1 and MG2
+79 to 106 mV of margin at every corner} 1810 925 0 0 0.2 0.2 {}
 N 1720 780 1720 920 {}
 N 1680 950 1680 900 {}
 N 1680 900 1720 900 {}
 C {devices/lab_wire.sym} 1720 850 0 0 {name=l118 lab=buffer_cascode}
-N 1720 980 1720 1070 {}
-N 1680 1100 1680 1050 {}
-N 1680 1050 1720 1050 {}
-C {devices/lab_wire.sym} 1720 1025 0 0 {name=l119 lab=buffer_stack}
+C {devices/lab_pin.sym} 1720 980 0 1 {name=l1202 lab=vc_replica}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1100 0 0 {name=CBC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1070 0 1 {name=l1227 lab=buffer_cascode}
+C {devices/lab_pin.sym} 1500 1130 0 1 {name=l1228 lab=vss}
+T {0.5 pF holds buffer_cascode at the
+inner-loop crossover; without it the
+loop through Cc lost 3 degrees} 1550 1075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1250 0 0 {name=MB10 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1220 0 1 {name=l1203 lab=vdd}
+C {devices/lab_pin.sym} 1680 1250 0 0 {name=l1204 lab=buffer_gate}
+C {devices/lab_pin.sym} 1720 1280 0 1 {name=l1205 lab=vc_replica}
+C {devices/lab_pin.sym} 1720 1250 0 1 {name=l1206 lab=vss}
+T {half a buffer finger at half a finger's
+current, so vc_replica follows vc} 1810 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1400 0 0 {name=MB13 L=12 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1370 0 1 {name=l1207 lab=vc_replica}
+C {devices/lab_pin.sym} 1680 1400 0 0 {name=l1208 lab=ibias}
+C {devices/lab_pin.sym} 1720 1430 0 1 {name=l1209 lab=vss}
+C {devices/lab_pin.sym} 1720 1400 0 1 {name=l1210 lab=vss}
+T {one finger of the vc sink unit} 1810 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2050 750 0 0 {name=MB11 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2070 720 0 1 {name=l120 lab=vdd}
 C {devices/lab_pin.sym} 2070 750 0 1 {name=l121 lab=vdd}
@@ -389,7 +405,6 @@ C {devices/lab_wire.sym} 2070 850 0 0 {name=l124 lab=buffer_gate}
 N 630 670 2030 670 {}
 N 630 750 630 670 {}
 N 1330 750 1330 670 {}
-N 1680 750 1680 670 {}
 N 2030 750 2030 670 {}
 C {devices/lab_wire.sym} 800 670 0 0 {name=l125 lab=pbias}
 T {----------------------------------------
@@ -432,12 +447,41 @@ C {devices/lab_pin.sym} 2380 750 0 0 {name=l1002 lab=fold_bias}
 C {devices/lab_pin.sym} 2420 780 0 1 {name=l1003 lab=fold_bias}
 C {devices/lab_pin.sym} 2420 750 0 1 {name=l1004 lab=vdd}
 T {fold source reference, 1:16 of MTL} 2510 725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 950 0 0 {name=MBFN L=12 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 950 0 0 {name=MBFN L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 920 0 1 {name=l1005 lab=fold_bias}
-C {devices/lab_pin.sym} 2380 950 0 0 {name=l1006 lab=ibias}
+C {devices/lab_pin.sym} 2380 950 0 0 {name=l1006 lab=nbias_low}
 C {devices/lab_pin.sym} 2420 980 0 1 {name=l1007 lab=vss}
 C {devices/lab_pin.sym} 2420 950 0 1 {name=l1008 lab=vss}
-T {one finger of the vc sink unit} 2510 925 0 0 0.2 0.2 {}
+T {copy of MB17, saturated with fold_bias
+at 0.14 V (ss_lo)} 2510 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 1250 0 0 {name=MB15 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 1220 0 1 {name=l1211 lab=vdd}
+C {devices/lab_pin.sym} 630 1250 0 0 {name=l1212 lab=pbias_low}
+C {devices/lab_pin.sym} 670 1280 0 1 {name=l1213 lab=pbias_low}
+C {devices/lab_pin.sym} 670 1250 0 1 {name=l1214 lab=vdd}
+T {wide for a low overdrive, so MB8
+saturates at ss_hot} 760 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 1450 0 0 {name=MB14 L=12 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 1420 0 1 {name=l1215 lab=pbias_low}
+C {devices/lab_pin.sym} 630 1450 0 0 {name=l1216 lab=ibias}
+C {devices/lab_pin.sym} 670 1480 0 1 {name=l1217 lab=vss}
+C {devices/lab_pin.sym} 670 1450 0 1 {name=l1218 lab=vss}
+T {one finger of the vc sink unit
+sets pbias_low and nbias_low} 760 1425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1250 0 0 {name=MB16 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1220 0 1 {name=l1219 lab=vdd}
+C {devices/lab_pin.sym} 980 1250 0 0 {name=l1220 lab=pbias_low}
+C {devices/lab_pin.sym} 1020 1280 0 1 {name=l1221 lab=nbias_low}
+C {devices/lab_pin.sym} 1020 1250 0 1 {name=l1222 lab=vdd}
+T {matches MB15} 1110 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1450 0 0 {name=MB17 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1420 0 1 {name=l1223 lab=nbias_low}
+C {devices/lab_pin.sym} 980 1450 0 0 {name=l1224 lab=nbias_low}
+C {devices/lab_pin.sym} 1020 1480 0 1 {name=l1225 lab=vss}
+C {devices/lab_pin.sym} 1020 1450 0 1 {name=l1226 lab=vss}
+T {weak inversion for a low Vdsat; narrower
+leaves MBFN under 50 mV at ss_lo, wider
+loses more current at MBFN's low Vds} 1110 1425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 1100 0 0 {name=CBG model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2250 1070 0 1 {name=l1009 lab=buffer_gate}
 C {devices/lab_pin.sym} 2250 1130 0 1 {name=l1010 lab=vss}
