@@ -212,3 +212,45 @@ The crossing run of the loop bench at ss_lo (make crossings, 25 December 2026, c
 ### 8.11 Saturation margins of revision B
 
 The headroom record of revision B (make headroom, 25 December 2026) first read the trim-reference sensor MDS saturated at ss_lo, with the boost still on. Its deck took the loop bench's netlist but not that bench's 200 us transient fallback (design note 8.9), and the default 10 us fallback stopped before the boost ended. The deck now runs the same fallback, and MDS reads -14 mV there, in triode as designed. Seven devices remain below the 50 mV margin: MG1, MG2 and MRP at ff_hot (7 mV) and ss_hot (22 mV), where the buffer cascode level from MB9 and MB10 sits too close to vc; MTL and MTR at ss_cold and ss_lo (34 to 40 mV), where a pfet_01v8 at L = 12 um needs about 1.2 V of gate drive; MNCR at ff_hot (34 mV); and MBFN at ss_lo and ss_hot (-17 and -8 mV), in triode under the 6/12 diode MBF, so the folding sources carry less than their mirrored share at the slow corners. Every row of the specification and of the project holds at those corners, and the records of this revision were made with these levels. The fix is a fold bias with less gate drop (a wider MBF) and a buffer cascode level that tracks vc; it is not built.
+
+## 9 Revision C
+
+Revision C is sized on the ota sheet with `signoff sim --schematic` at the corner named, and compared with the sheet of revision B (commit fd3228b) run the same way. Saturation margins come from the headroom deck (`signoff sim sweeps/crossings.toml headroom`), and currents and node levels from a scratch copy of that deck that prints them. Figures of the circuit as built are from commit a476e67.
+
+### 9.1 Buffer cascode that follows vc
+
+buffer_cascode came from two stacked 4/2 diodes (MB9, MB10) fed by MB8, while vc sits one buffer gate drop below buffer_gate (MB12). The two drops of the stack fall faster with temperature than that difference, so MG1, MG2 and MRP kept 7 mV of margin at ff_hot and 22 mV at ss_hot. buffer_cascode now stands on a replica of vc. MB13, one finger of the vc sink unit, takes the current of half a buffer finger (MB10, drain at vdd, gate on buffer_gate) and of the diode MB9, so vc_replica sits 5 to 10 mV above vc. MB9 (1/4 at 1.2 uA) adds the gate drop of a dense device, whose extra overdrive over MGC1 and MGC2 is the buffers' margin, now 79 to 106 mV at the seven corners.
+
+The first cut fed MB9 from MB8 on pbias. At ss_hot buffer_cascode then sat 0.12 V below vdd, and MB8 ran in triode (-124 mV), because pbias gives it the overdrive of MB3. MB8 now takes its gate from pbias_low (design note 9.2) and keeps 86 mV there.
+
+The replica alone took 2.6 degrees from the inner loop through Cc at tt and at ss_cold (cc_loop). A MB9 at half the current lost another 0.4 to 0.5 degrees, so the cause is the higher impedance of buffer_cascode, which holds the gates of MGC1, MGC2 and MRPC. CBC, 0.5 pF of MIM from buffer_cascode to vss, gives 3.0 and 2.7 degrees back, and 1 pF adds only 0.3 degrees more.
+
+### 9.2 Fold source sink with its own gate
+
+MBFN took its gate from the shared ibias line, so its saturation voltage of 0.14 to 0.29 V was set by the overdrive of MB1, while its drain fold_bias sits an L = 12 um pfet gate drop below vdd (0.15 V at ss_lo). It ran in triode at ss_lo and ss_hot (-17 and -8 mV) and carried 91.5% and 95.4% of a vc sink finger there. MBFN is now a 16/8 device on its own gate line nbias_low, set by the diode MB17 of the same size. MB17 is fed through the PMOS mirror MB15 and MB16 (32/4, gate line pbias_low) from MB14, one finger of the vc sink unit, so the folding sources still follow the L = 12 sink fingers that the fold nodes feed (design note 1.9). MBFN keeps 63 mV at ss_lo.
+
+A first cut with 40/4 diodes carried 5% to 6% less than MB17 at ss_cold and ss_lo, where MBFN's drain sits at 0.15 to 0.19 V and MB17's at 0.6 V. The kit's drain conductance of these long devices in weak inversion does not fall with length at fixed W/L (80/8 and 120/12 gave the same currents), so the loss is set by the density. At 16/8 it is 3.4% to 4.4%, while 6/8 leaves MBFN only 24 mV at ss_lo. Halving the current of MB16 and MB17 against MBFN raised the fold current at tt by 3.6% through MB16's drain voltage, so that mirror stays 1:1.
+
+The folding source current (MTL) and MBFN's current as a share of one MGS finger are listed below for both sheets. The fold current at tt moves by 0.1%, and the rises at ss_lo and ss_hot are the share that the triode MBFN lost.
+
+| corner | MTL, rev. B (uA) | MTL, rev. C (uA) | change | MBFN share, rev. B | MBFN share, rev. C |
+|---|---|---|---|---|---|
+| tt | 34.34 | 34.38 | +0.1% | 1.000 | 0.998 |
+| ss_cold | 25.50 | 25.39 | -0.4% | 0.970 | 0.960 |
+| ff_hot | 46.12 | 46.66 | +1.2% | 1.007 | 1.017 |
+| ss_lo | 33.03 | 34.38 | +4.1% | 0.915 | 0.949 |
+| ff_lv | 31.95 | 32.19 | +0.7% | 0.996 | 1.002 |
+| ss_hot | 37.91 | 39.07 | +3.1% | 0.954 | 0.981 |
+| ff_cold | 30.05 | 30.25 | +0.7% | 1.019 | 1.023 |
+
+### 9.3 Folding sources at ss_cold and ss_lo
+
+MTL and MTR had 34 mV at ss_cold and 40 mV at ss_lo. Their drain sits the source-gate drop of MCL above pcascode, and pcascode (0.10 V at ss_lo) already sits where MB4, its current source on ibias, enters triode. Moving MB4 onto nbias_low and resizing MB5 could not give both devices 50 mV at ss_lo: with MB5 at 2/6 MB4 kept 19 mV and MTL 58 mV, at 1.6/6 -6 and 77 mV, and at 1.4/6 -17 and 86 mV. MCL and MCR at 32 um instead of 16 um lower that drop by about 25 mV in weak inversion, and MTL now keeps 62 mV at ss_cold and 53 mV at ss_lo. The extra capacitance on the fold nodes costs 1.1 dB of the outer gain margin at ss_lo and 1.3 degrees of the inner loop at ss_cold, measured with that change alone. MB4 stays on ibias, in triode at ss_lo, ff_lv and ss_hot, and is listed in sweeps/headroom.toml.
+
+### 9.4 Mirror cascode at ff_hot
+
+MNCR had 34 mV at ff_hot. ncascode comes from the long diode MB7 in strong inversion and rises by 0.23 V from ff_cold to ff_hot, while v1, set by the gate drop of M2, falls by 0.07 V. MNCR and MNR share v1 less their two saturation voltages. Narrower or longer mirror cascodes moved margin from MNR to MNCR (1/1 gave MNCR 45 mV at ff_hot and MNR 20 mV at ff_cold), and a lower ncascode needed a wider MS2C on v2 as well. MNCL and MNCR at 2/0.5 raise both, and MNCR keeps 62 mV at ff_hot and MNR 88 mV at ff_cold.
+
+### 9.5 Operating point at ss_cold and ss_lo
+
+With these changes, Newton's method, gmin stepping and source stepping fail at ss_cold in the loop, rejection, noise and step decks and at ss_lo in the loop deck, where the sheet of revision B converged directly (it fell back only in cc_loop at ss_lo). Node sets for buffer_cascode, vc_replica, pbias_low, nbias_low, buffer1, buffer2 and replica did not help. The fold bias chain alone, the wider MCL and MCR alone and the shorter mirror cascodes alone each make ss_lo fall back as well, so that operating point sits at the edge of convergence. The decks' 200 us transient fallback (design note 8.9) reaches the working point, with out within 0.05 mV of ref in the headroom deck at both corners, and signoff notes those runs.
