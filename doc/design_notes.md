@@ -215,7 +215,7 @@ The headroom record of revision B (make headroom, 25 December 2026) first read t
 
 ## 9 Revision C
 
-Revision C is sized on the ota sheet. The figures below come from `signoff sim sweeps/crossings.toml BENCH --corner X --schematic --samples 0` at the corners named, on the commit named in each entry.
+Revision C is sized on the ota sheet with `signoff sim --schematic` at the corners named, and compared with revision B's sheet (commit fd3228b) run the same way, unless an entry names the extraction. Saturation margins come from the headroom deck (`signoff sim sweeps/crossings.toml headroom`), and currents and node levels from scratch copies of the decks that print them. Each entry names the commit of its circuit.
 
 ### 9.1 Ring after a return from the upper rail
 
@@ -232,3 +232,41 @@ The recovery windows first ended where loop_open crossed half the supply. The ca
 ### 9.4 Inner loop through Cc at ss_lo
 
 Revision B's extraction kept 8.1 dB of outer gain margin and 24.6 deg in the inner loop through Cc at ss_lo (design note 8.10). The inner loop was run on scratch copies of that extraction with one part changed (loop and cc_loop at ss_lo, commit fd3228b). A smaller RD made it worse: 20 um of res_high_po instead of 30 gave 3.5 dB and 19.7 deg, and 15 um left a 0.66 mV ring. A longer RD recovered the outer margin but not the inner loop (40 um: 15.2 dB and 26.2 deg; 60 um: 14.0 dB and 24.9 deg), and neither did a 1.5 times stronger feed-forward tail (11.9 dB, 21.5 deg). The inner loop's return ratio peaks near 2 MHz and falls at 40 dB per decade to its crossover, where the share of the Cc current that MG1 returns through V1 and M2 still adds the lag of V1's integration. A larger Co1 holds that share down at the crossover: Co1 of 40 um gave 19.6 dB and 35.1 deg, and 45 um gave 20.0 dB and 44.1 deg, at the cost of 6 deg of outer phase margin (65.9 deg). Co2 of 30 um gave 21.1 dB and 34.4 deg. Co1 is now 45 um square. The redrawn ota (commit c20dc7f) reads 44.7 to 69.8 deg in the inner loop, 20.0 to 29.4 dB of gain margin and 65.4 to 83.2 deg of phase margin on its extraction at the seven corners, with ss_lo lowest in all three. The bounding box grew from 127,097 um2 to 130,940 um2.
+
+### 9.5 Buffer cascode that follows vc
+
+buffer_cascode came from two stacked 4/2 diodes (MB9, MB10) fed by MB8, while vc sits one buffer gate drop below buffer_gate (MB12). The two drops of the stack fall faster with temperature than that difference, so MG1, MG2 and MRP kept 7 mV of margin at ff_hot and 22 mV at ss_hot. buffer_cascode now stands on a replica of vc. MB13, one finger of the vc sink unit, takes the current of half a buffer finger (MB10, drain at vdd, gate on buffer_gate) and of the diode MB9, so vc_replica sits 5 to 10 mV above vc. MB9 (1/4 at 1.2 uA) adds the gate drop of a dense device, whose extra overdrive over MGC1 and MGC2 is the buffers' margin, now 79 to 106 mV at the seven corners.
+
+The first cut fed MB9 from MB8 on pbias. At ss_hot buffer_cascode then sat 0.12 V below vdd, and MB8 ran in triode (-124 mV), because pbias gives it the overdrive of MB3. MB8 now takes its gate from pbias_low (design note 9.6) and keeps 86 mV there.
+
+The replica alone took 2.6 degrees from the inner loop through Cc at tt and at ss_cold (cc_loop). A MB9 at half the current lost another 0.4 to 0.5 degrees, so the cause is the higher impedance of buffer_cascode, which holds the gates of MGC1, MGC2 and MRPC. CBC, 0.5 pF of MIM from buffer_cascode to vss, gives 3.0 and 2.7 degrees back, and 1 pF adds only 0.3 degrees more.
+
+### 9.6 Fold source sink with its own gate
+
+MBFN took its gate from the shared ibias line, so its saturation voltage of 0.14 to 0.29 V was set by the overdrive of MB1, while its drain fold_bias sits an L = 12 um pfet gate drop below vdd (0.15 V at ss_lo). It ran in triode at ss_lo and ss_hot (-17 and -8 mV) and carried 91.5% and 95.4% of a vc sink finger there. MBFN is now a 16/8 device on its own gate line nbias_low, set by the diode MB17 of the same size. MB17 is fed through the PMOS mirror MB15 and MB16 (32/4, gate line pbias_low) from MB14, one finger of the vc sink unit, so the folding sources still follow the L = 12 sink fingers that the fold nodes feed (design note 1.9). MBFN keeps 63 mV at ss_lo.
+
+A first cut with 40/4 diodes carried 5% to 6% less than MB17 at ss_cold and ss_lo, where MBFN's drain sits at 0.15 to 0.19 V and MB17's at 0.6 V. The kit's drain conductance of these long devices in weak inversion does not fall with length at fixed W/L (80/8 and 120/12 gave the same currents), so the loss is set by the density. At 16/8 it is 3.4% to 4.4%, while 6/8 leaves MBFN only 24 mV at ss_lo. Halving the current of MB16 and MB17 against MBFN raised the fold current at tt by 3.6% through MB16's drain voltage, so that mirror stays 1:1.
+
+The folding source current (MTL) and MBFN's current as a share of one MGS finger are listed below for both sheets. The fold current at tt moves by 0.1%, and the rises at ss_lo and ss_hot are the share that the triode MBFN lost.
+
+| corner | MTL, rev. B (uA) | MTL, rev. C (uA) | change | MBFN share, rev. B | MBFN share, rev. C |
+|---|---|---|---|---|---|
+| tt | 34.34 | 34.38 | +0.1% | 1.000 | 0.998 |
+| ss_cold | 25.50 | 25.39 | -0.4% | 0.970 | 0.960 |
+| ff_hot | 46.12 | 46.66 | +1.2% | 1.007 | 1.017 |
+| ss_lo | 33.03 | 34.38 | +4.1% | 0.915 | 0.949 |
+| ff_lv | 31.95 | 32.19 | +0.7% | 0.996 | 1.002 |
+| ss_hot | 37.91 | 39.07 | +3.1% | 0.954 | 0.981 |
+| ff_cold | 30.05 | 30.25 | +0.7% | 1.019 | 1.023 |
+
+### 9.7 Folding sources at ss_cold and ss_lo
+
+MTL and MTR had 34 mV at ss_cold and 40 mV at ss_lo. Their drain sits the source-gate drop of MCL above pcascode, and pcascode (0.10 V at ss_lo) already sits where MB4, its current source on ibias, enters triode. Moving MB4 onto nbias_low and resizing MB5 could not give both devices 50 mV at ss_lo: with MB5 at 2/6 MB4 kept 19 mV and MTL 58 mV, at 1.6/6 -6 and 77 mV, and at 1.4/6 -17 and 86 mV. MCL and MCR at 32 um instead of 16 um lower that drop by about 25 mV in weak inversion, and MTL now keeps 62 mV at ss_cold and 53 mV at ss_lo. The extra capacitance on the fold nodes costs 1.1 dB of the outer gain margin at ss_lo and 1.3 degrees of the inner loop at ss_cold, measured with that change alone. MB4 stays on ibias, in triode at ss_lo, ff_lv and ss_hot, and is listed in sweeps/headroom.toml.
+
+### 9.8 Mirror cascode at ff_hot
+
+MNCR had 34 mV at ff_hot. ncascode comes from the long diode MB7 in strong inversion and rises by 0.23 V from ff_cold to ff_hot, while v1, set by the gate drop of M2, falls by 0.07 V. MNCR and MNR share v1 less their two saturation voltages. Narrower or longer mirror cascodes moved margin from MNR to MNCR (1/1 gave MNCR 45 mV at ff_hot and MNR 20 mV at ff_cold), and a lower ncascode needed a wider MS2C on v2 as well. MNCL and MNCR at 2/0.5 raise both, and MNCR keeps 62 mV at ff_hot and MNR 88 mV at ff_cold.
+
+### 9.9 Operating point at ss_cold and ss_lo
+
+With these changes, Newton's method, gmin stepping and source stepping fail at ss_cold in the loop, rejection, noise and step decks and at ss_lo in the loop deck, where the sheet of revision B converged directly (it fell back only in cc_loop at ss_lo). Node sets for buffer_cascode, vc_replica, pbias_low, nbias_low, buffer1, buffer2 and replica did not help. The fold bias chain alone, the wider MCL and MCR alone and the shorter mirror cascodes alone each make ss_lo fall back as well, so that operating point sits at the edge of convergence. The decks' 200 us transient fallback (design note 8.9) reaches the working point, with out within 0.05 mV of ref in the headroom deck at both corners, and signoff notes those runs.
