@@ -17,23 +17,28 @@ set devices {
     MB5    p   1.2   6     1  1  pcascode       pcascode       vdd
     MB6    p   2     2     1  1  ncascode       pbias          vdd
     MB7    n   0.5   10    1  1  ncascode       ncascode       vss
-    MB8    p   2     2     1  1  buffer_cascode pbias          vdd
-    MB9    n   4     2     1  1  buffer_cascode buffer_cascode buffer_stack
-    MB10   n   4     2     1  1  buffer_stack   buffer_stack   vss
+    MB8    p   16    4     2  1  buffer_cascode pbias_low      vdd
+    MB9    n   1     4     1  1  buffer_cascode buffer_cascode vc_replica
+    MB10   n   8     1     1  1  vdd            buffer_gate    vc_replica
+    MB13   n   4.5   12    1  1  vc_replica     ibias          vss
+    MB14   n   4.5   12    1  1  pbias_low      ibias          vss
+    MB15   p   32    4     4  1  pbias_low      pbias_low      vdd
+    MB16   p   32    4     4  1  nbias_low      pbias_low      vdd
+    MB17   n   16    8     2  1  nbias_low      nbias_low      vss
     MB11   p   2     2     1  1  buffer_gate    pbias          vdd
     MB12   n   0.5   8     1  1  buffer_gate    buffer_gate    vss
     MBF    p   6     12    1  1  fold_bias      fold_bias      vdd
-    MBFN   n   4.5   12    1  1  fold_bias      ibias          vss
+    MBFN   n   16    8     2  1  fold_bias      nbias_low      vss
     MT     n   2     2     1  1  tail           ibias          vss
     M1A    nl  60    1     1  12 fold_right     inp            tail
     M1B    nl  60    1     1  12 fold_left      inn            tail
     MTL    p   96    12    2  4  fold_left      fold_bias      vdd
     MTR    p   96    12    2  4  fold_right     fold_bias      vdd
-    MCL    p   16    0.5   2  1  mirror_gate    pcascode       fold_left
-    MCR    p   16    0.5   2  1  v1             pcascode       fold_right
-    MNCL   n   2     1     1  1  mirror_gate    ncascode       mirror_left
+    MCL    p   32    0.5   4  1  mirror_gate    pcascode       fold_left
+    MCR    p   32    0.5   4  1  v1             pcascode       fold_right
+    MNCL   n   2     0.5   1  1  mirror_gate    ncascode       mirror_left
     MNL    n   16    8     1  2  mirror_left    mirror_gate    vss
-    MNCR   n   2     1     1  1  v1             ncascode       mirror_right
+    MNCR   n   2     0.5   1  1  v1             ncascode       mirror_right
     MNR    n   16    8     1  2  mirror_right   mirror_gate    vss
     MRP    n   160   1     20 1  replica        buffer_gate    replica_source
     MRPC   n   60    0.5   8  1  fold_left      buffer_cascode replica
@@ -95,6 +100,7 @@ set capacitors {
     CBG  45  45  buffer_gate vss
     CO1  45  45  v1   vss
     CO2  22  22  v2   damp
+    CBC  22  22  buffer_cascode vss
 }
 set resistors {
     RB   0.35  215   5  pgate  pgate_bias
@@ -112,18 +118,18 @@ set ports {vdd vss inp inn out ibias en trim6 trim5 trim4 trim3 trim2 trim1 trim
 # open at the same place. The DAC array goes last.
 
 set rows {
-    {MB3 MB5 MB6 MB8 MB11 MQP MP2D MP2O MDR MDRC MBF MEIP MEP MDB MDP
+    {MB3 MB5 MB6 MB8 MB15 MB16 MB11 MQP MP2D MP2O MDR MDRC MBF MEIP MEP MDB MDP
      MCL MCR MP2I MP2C MOP MOP MVI DACP}
     {dummy:MTL MTL MTR MTR MTL MTL MTR MTR MTL dummy:MTL}
     {[ dummy:M1A M1A M1B M1B M1A M1A M1B M1B M1A M1A M1B M1B M1A dummy:M1A ]
      dummy:MFP MFP DACN}
     {[ dummy:M1A M1B M1A M1A M1B M1B M1A M1A M1B M1B M1A M1A M1B dummy:M1A ]
      dummy:MFN MFN dummy:MNL MNL MNR MNR MNL dummy:MNL MNCL MNCR MT MFT
-     MB1 MB2 MB4 MB7 MB9 MB10 MB12 MQN M2 MS2 MS2C MBFN MEIN MEN MDBS MDS MVD MVF MVE}
-    {dummy:MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MRPS MGS dummy:MGS}
-    {dummy:MGS MGS MRPS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS dummy:MGS}
-    {MG1 MG2 MRP MGC1 MGC2 MRPC MON}
-    {CC room:74 CB CO1 CO2 CBG RB RD}
+     MB1 MB2 MB4 MB7 MB9 MB12 MQN M2 MS2 MS2C MB17 MBFN MEIN MEN MDBS MDS MVD MVF MVE}
+    {dummy:MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MRPS MGS MB13 dummy:MGS}
+    {dummy:MGS MGS MRPS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MB14 dummy:MGS}
+    {MG1 MG2 MRP MB10 MGC1 MGC2 MRPC MON}
+    {CC room:74 CB CO1 CO2 CBG RB RD CBC}
 }
 
 # ======================================================================
