@@ -549,33 +549,33 @@ T {----------------------------------------
 rail clamp of V2
 ----------------------------------------} 6700 -520 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6800 -350 0 0 {name=MVI L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6780 -350 0 0 {name=l1201 lab=pbias}
-C {devices/lab_pin.sym} 6820 -380 0 1 {name=l1202 lab=vdd}
-C {devices/lab_pin.sym} 6820 -320 0 1 {name=l1203 lab=clamp_drive}
-C {devices/lab_pin.sym} 6820 -350 0 1 {name=l1204 lab=vdd}
+C {devices/lab_pin.sym} 6780 -350 0 0 {name=l2001 lab=pbias}
+C {devices/lab_pin.sym} 6820 -380 0 1 {name=l2002 lab=vdd}
+C {devices/lab_pin.sym} 6820 -320 0 1 {name=l2003 lab=clamp_drive}
+C {devices/lab_pin.sym} 6820 -350 0 1 {name=l2004 lab=vdd}
 T {about 0.6 uA from pbias; MVD would draw
 4 to 8 times as much at the quiescent V2} 6910 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6800 -150 0 0 {name=MVD L=0.5 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6780 -150 0 0 {name=l1205 lab=v2}
-C {devices/lab_pin.sym} 6820 -180 0 1 {name=l1206 lab=clamp_drive}
-C {devices/lab_pin.sym} 6820 -120 0 1 {name=l1207 lab=vss}
-C {devices/lab_pin.sym} 6820 -150 0 1 {name=l1208 lab=vss}
+C {devices/lab_pin.sym} 6780 -150 0 0 {name=l2005 lab=v2}
+C {devices/lab_pin.sym} 6820 -180 0 1 {name=l2006 lab=clamp_drive}
+C {devices/lab_pin.sym} 6820 -120 0 1 {name=l2007 lab=vss}
+C {devices/lab_pin.sym} 6820 -150 0 1 {name=l2008 lab=vss}
 T {MON's length at 1/18 of its width, so
 clamp_drive rises once V2 falls 55 to 135 mV
 below its quiescent level; in triode above it} 6910 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 7400 -150 0 0 {name=MVF L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 7380 -150 0 0 {name=l1209 lab=clamp_drive}
-C {devices/lab_pin.sym} 7420 -180 0 1 {name=l1210 lab=vdd}
-C {devices/lab_pin.sym} 7420 -120 0 1 {name=l1211 lab=v2}
-C {devices/lab_pin.sym} 7420 -150 0 1 {name=l1212 lab=vss}
+C {devices/lab_pin.sym} 7380 -150 0 0 {name=l2009 lab=clamp_drive}
+C {devices/lab_pin.sym} 7420 -180 0 1 {name=l2010 lab=vdd}
+C {devices/lab_pin.sym} 7420 -120 0 1 {name=l2011 lab=v2}
+C {devices/lab_pin.sym} 7420 -150 0 1 {name=l2012 lab=vss}
 T {low threshold, so with clamp_drive near vdd
 it holds V2 against MS2 at 1.62 V; off above the
 level, and 9 fF on V2 with MVD} 7510 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7400 50 0 0 {name=MVE L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7380 50 0 0 {name=l1213 lab=en_b}
-C {devices/lab_pin.sym} 7420 20 0 1 {name=l1214 lab=clamp_drive}
-C {devices/lab_pin.sym} 7420 80 0 1 {name=l1215 lab=vss}
-C {devices/lab_pin.sym} 7420 50 0 1 {name=l1216 lab=vss}
+C {devices/lab_pin.sym} 7380 50 0 0 {name=l2013 lab=en_b}
+C {devices/lab_pin.sym} 7420 20 0 1 {name=l2014 lab=clamp_drive}
+C {devices/lab_pin.sym} 7420 80 0 1 {name=l2015 lab=vss}
+C {devices/lab_pin.sym} 7420 50 0 1 {name=l2016 lab=vss}
 T {holds clamp_drive at vss with en low,
 so V2 and out stay off} 7510 25 0 0 0.2 0.2 {}
 T {V2 held near its level while out sits at the upper rail, so CB keeps its charge
