@@ -66,6 +66,7 @@ set devices {
     MEIN   n   0.5   0.5   1  1  en_b           en             vss
     MEP    p   1     0.5   1  1  pgate          en             vdd
     MEN    n   1     0.5   1  1  v2             en_b           vss
+    MEV    n   1     0.5   1  1  v1             en_b           vss
     MDR    p   2.08  13    1  1  dac_cascode    pbias          vdd
     MDRC   p   2     1     1  1  dac_ref        pcascode       dac_cascode
     MDB    p   2     1     1  1  dac_boost      pbias          vdd
@@ -125,7 +126,7 @@ set rows {
      dummy:MFP MFP DACN}
     {[ dummy:M1A M1B M1A M1A M1B M1B M1A M1A M1B M1B M1A M1A M1B dummy:M1A ]
      dummy:MFN MFN dummy:MNL MNL MNR MNR MNL dummy:MNL MNCL MNCR MT MFT
-     MB1 MB2 MB4 MB7 MB9 MB12 MQN M2 MS2 MS2C MB17 MBFN MEIN MEN MDBS MDS MVD MVF MVE}
+     MB1 MB2 MB4 MB7 MB9 MB12 MQN M2 MS2 MS2C MB17 MBFN MEIN MEN MEV MDBS MDS MVD MVF MVE}
     {dummy:MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MRPS MGS MB13 dummy:MGS}
     {dummy:MGS MGS MRPS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MGS MRPS MGS MB14 dummy:MGS}
     {MG1 MG2 MRP MB10 MGC1 MGC2 MRPC MON}

@@ -516,6 +516,13 @@ C {devices/lab_pin.sym} 5920 930 0 1 {name=l1025 lab=vss}
 C {devices/lab_pin.sym} 5920 900 0 1 {name=l1026 lab=vss}
 T {and V2 to vss, so out is
 high-impedance} 6010 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5900 1100 0 0 {name=MEV L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5920 1070 0 1 {name=l2101 lab=v1}
+C {devices/lab_pin.sym} 5880 1100 0 0 {name=l2102 lab=en_b}
+C {devices/lab_pin.sym} 5920 1130 0 1 {name=l2103 lab=vss}
+C {devices/lab_pin.sym} 5920 1100 0 1 {name=l2104 lab=vss}
+T {holds V1 at vss with en low, since a
+floating V1 can turn M2 on against MP2D} 6010 1075 0 0 0.2 0.2 {}
 T {----------------------------------------
 trim reference start-up
 ----------------------------------------} 3700 600 0 0 0.35 0.35 {}

@@ -270,3 +270,11 @@ MNCR had 34 mV at ff_hot. ncascode comes from the long diode MB7 in strong inver
 ### 9.9 Operating point at ss_cold and ss_lo
 
 With these changes, Newton's method, gmin stepping and source stepping fail at ss_cold in the loop, rejection, noise and step decks and at ss_lo in the loop deck, where the sheet of revision B converged directly (it fell back only in cc_loop at ss_lo). Node sets for buffer_cascode, vc_replica, pbias_low, nbias_low, buffer1, buffer2 and replica did not help. The fold bias chain alone, the wider MCL and MCR alone and the shorter mirror cascodes alone each make ss_lo fall back as well, so that operating point sits at the edge of convergence. The decks' 200 us transient fallback (design note 8.9) reaches the working point, with out within 0.05 mV of ref in the headroom deck at both corners, and signoff notes those runs.
+
+### 9.10 Floating V1 with en low
+
+With the bias lines of revision C drawn, the disabled bench on the extraction (signoff sim signoff/twiller.toml disabled, commit 0b6cb47's circuit) read 153.6 uA at tt in the copy with out forced to vdd, and 4.5 nA in the copy with out at 0 V. With en low the bias is off and V1 has no driven path, so its level came from leakage alone. In the first copy it settled at 1.70 V, M2 conducted and pulled stage2_gate to 0.22 V, and MP2D carried the whole current. MEV, a 1/0.5 nfet on en_b like MEN on V2, now holds V1 at vss with en low, and the same bench reads 0.0045 uA at tt, 0.0015 uA at ss_cold and 0.79 uA at ff_hot.
+
+### 9.11 CBC beside Co2 in the layout
+
+CBC was first placed between Co2 and CBG in the row of capacitors. LVS then found damp joined to vss and RD missing, while DRC passed. With CBC at the end of the row the layout matches the sheet. The cause was not traced. The case is of the kind of design note 6.5, where tracks and drops of two nets merged without a DRC error, and LVS is the check that finds it.
