@@ -273,7 +273,7 @@ With these changes, Newton's method, gmin stepping and source stepping fail at s
 
 ### 9.10 Floating V1 with en low
 
-With the bias lines of revision C drawn, the disabled bench on the extraction (signoff sim signoff/twiller.toml disabled, commit 0b6cb47's circuit) read 153.6 uA at tt in the copy with out forced to vdd, and 4.5 nA in the copy with out at 0 V. With en low the bias is off and V1 has no driven path, so its level came from leakage alone. In the first copy it settled at 1.70 V, M2 conducted and pulled stage2_gate to 0.22 V, and MP2D carried the whole current. MEV, a 1/0.5 nfet on en_b like MEN on V2, now holds V1 at vss with en low, and the same bench reads 0.0045 uA at tt, 0.0015 uA at ss_cold and 0.79 uA at ff_hot.
+With the bias lines of revision C drawn, the disabled bench on the extraction (signoff sim signoff/twiller.toml disabled, commit a7ad829) read 153.6 uA at tt in the copy with out forced to vdd, and 4.5 nA in the copy with out at 0 V. With en low the bias is off and V1 has no driven path, so its level came from leakage alone. In the first copy it settled at 1.70 V, M2 conducted and pulled stage2_gate to 0.22 V, and MP2D carried the whole current. MEV, a 1/0.5 nfet on en_b like MEN on V2, now holds V1 at vss with en low, and the same bench reads 0.0045 uA at tt, 0.0015 uA at ss_cold and 0.79 uA at ff_hot.
 
 ### 9.11 CBC beside Co2 in the layout
 
