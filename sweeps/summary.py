@@ -14,7 +14,7 @@ from headroom_deck import devices
 
 ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SPREAD = rf"{NUMBER}(?:\.\.{NUMBER}\(sigma {NUMBER}\))?"
+SPREAD = rf"{NUMBER}(?:\.\.{NUMBER}(?:\(sigma {NUMBER}\))?)?"
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 LOG_FIGURE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
 PASSING = ("met", "measured")
@@ -23,7 +23,8 @@ PASSING = ("met", "measured")
 # ---- signoff's printed lines -----------------------------------------
 def parse_figures(text):
     """Figures of a line 'BENCH CORNER: a=1, b=2'; the second value says whether signoff cut the list.
-    Over samples a value reads 'least..greatest(sigma s)'."""
+    Over samples a value reads 'least..greatest(sigma s)', and a vector measured more than once in
+    one run reads 'least..greatest'."""
     cut = re.search(r" and (\d+) more$", text)
     if cut:
         text = text[:cut.start()]

@@ -27,12 +27,18 @@ def test_figure_line_over_samples_keeps_the_spread():
     assert figures["vos_mv"] == "0.0294..1.192(sigma 0.822)"
 
 
+def test_figure_measured_more_than_once_keeps_its_range():
+    figures, _ = summary.parse_figures("code=63, opening_edge=2.3504e-05..0.0001195, recovery_pp_mv=0.0067555")
+    assert figures == {"code": "63", "opening_edge": "2.3504e-05..0.0001195", "recovery_pp_mv": "0.0067555"}
+
+
 def test_cut_figure_line_is_marked():
     figures, cut = summary.parse_figures("op_out=0.89988, vds_xm1=0.95865 and 453 more")
     assert cut and figures["vds_xm1"] == "0.95865"
 
 
-@pytest.mark.parametrize("line", ["pm_deg=abc", "pm_deg 56.7", "=56.7", "pm_deg=56.7,ugf=2", ""])
+@pytest.mark.parametrize("line", ["pm_deg=abc", "pm_deg 56.7", "=56.7", "pm_deg=56.7,ugf=2", "",
+                                  "opening_edge=2.3e-05..", "opening_edge=..0.0001"])
 def test_garbled_figure_line_fails(line):
     with pytest.raises(ValueError):
         summary.parse_figures(line)
