@@ -191,7 +191,7 @@ The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, the rev
    * - R5-5
      - MBFN took its gate from ibias and sat in triode at the slow corners, and buffer_cascode did not follow vc, so MG1, MG2 and MRP kept 7 mV of saturation margin at ff_hot.
      - bias points that do not track the corners
-     - BIAS_FIX
+     - MBFN is a 16/8 device on its own line nbias_low, set by the diode MB17 through the PMOS mirror MB15 and MB16 from MB14, one finger of the vc sink unit. buffer_cascode stands on vc_replica, made by MB13 (one sink finger) and MB10 (half a buffer finger), plus the dense diode MB9, and CBC (0.5 pF) holds it. MCL and MCR are 32 um wide and MNCL and MNCR 0.5 um long for the folding sources and MNCR. Every device that must saturate keeps at least 50 mV at the seven corners on the sheet, with MB4 listed in triode (design notes 9.5 to 9.8).
      - make headroom (doc/records/headroom.md)
    * - R5-6
      - The input noise at 100 kHz is 130 nV/rtHz at ss_cold, above the design's own 120 nV/rtHz target, with the buffers, the replica sink, the mirror and the folding sources ahead of the pair.
