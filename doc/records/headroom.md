@@ -2,7 +2,7 @@
 
 Vds less Vdsat of every MOS device of the OTA and its trim DAC was read at the operating point of the loop bench (unity gain, code 64, 100 pF) by `signoff sim sweeps/crossings.toml headroom --schematic`. A device that must saturate and has less than 50 mV is marked LOW. ngspice gives both voltages of a PMOS as positive numbers, and the record takes magnitudes, so either sign convention gives the same headroom.
 
-The record was made by `make headroom` on 2026-12-25 at 13:50 UTC from commit 0e3232f23916 of branch main of the project, and the runs took 2 minutes. Every figure is as signoff printed it or as ngspice wrote it in the run's log, which signoff keeps in its run folder.
+The record was made by `make headroom` on 2026-12-25 at 22:42 UTC from commit e87cf27a2c11 of branch main of the project, and the runs took 1 minute. Every figure is as signoff printed it or as ngspice wrote it in the run's log, which signoff keeps in its run folder.
 
 ## 1 Operating point
 
@@ -11,26 +11,16 @@ The output and reference at each corner are listed below. A corner whose output 
 | corner | out (V) | ref (V) | reached by | state |
 |---|---|---|---|---|
 | tt | 0.8998 | 0.9000 | op | working |
-| ss_cold | 0.9001 | 0.9000 | op | working |
+| ss_cold | 0.9000 | 0.9000 | transient op | working |
 | ff_hot | 0.8996 | 0.9000 | op | working |
-| ss_lo | 0.9001 | 0.9000 | transient op | working |
+| ss_lo | 0.9000 | 0.9000 | transient op | working |
 | ff_lv | 0.8996 | 0.9000 | op | working |
 | ss_hot | 0.8999 | 0.9000 | op | working |
-| ff_cold | 0.8997 | 0.9000 | op | working |
+| ff_cold | 0.8996 | 0.9000 | op | working |
 
 ## 2 Devices below the margin
 
-The devices below have less headroom than the margin, or no figure, at one corner or more. Values are in mV.
-
-| device | type | tt | ss_cold | ff_hot | ss_lo | ff_lv | ss_hot | ff_cold | note |
-|---|---|---|---|---|---|---|---|---|---|
-| xmrp | nfet | 185 | 324 | **7 LOW** | 287 | 68 | **22 LOW** | 319 |  |
-| xmtl | pfet | 103 | **34 LOW** | 210 | **40 LOW** | 143 | 97 | 73 |  |
-| xmtr | pfet | 103 | **34 LOW** | 210 | **40 LOW** | 143 | 96 | 73 |  |
-| xmncr | nfet | 270 | 447 | **34 LOW** | 413 | 130 | 111 | 400 |  |
-| xmg1 | nfet | 185 | 324 | **7 LOW** | 287 | 68 | **22 LOW** | 319 |  |
-| xmg2 | nfet | 185 | 324 | **7 LOW** | 287 | 68 | **22 LOW** | 319 |  |
-| xmbfn | nfet | 191 | **43 LOW** | 312 | **-17 LOW** | 74 | **-8 LOW** | 393 |  |
+No device that must saturate is below the margin at any corner.
 
 ## 3 Exceptions
 
@@ -40,11 +30,13 @@ The devices below work as switches or in triode by design and are not flagged.
 |---|---|---|
 | xdac.xmip*, xdac.xmin* | 28 | bit inverters of the trim DAC, switching rail to rail |
 | xdac.xmsl*, xdac.xmsr* | 14 | steering switches of the trim DAC, fully on or off by their bit |
-| xmb4, xmb8 | 2 | current sources of the diodes that set pcascode and buffer_cascode; at the edge of triode they move those levels by a few millivolts and carry no signal |
+| xmb4 | 1 | current source of the diode MB5 that sets pcascode; at ss_lo, ff_lv and ss_hot it sits in triode, which lowers its current and holds pcascode at 0.10 to 0.16 V, where MTL and MTR keep their margin, and it carries no signal |
 | xdac.xmc6 | 1 | bit 6 cascode, 40 mV at ss_hot only, where the three carries of the trim bench on the drawn ota measure 0.91 to 0.97 LSB |
 | xmein | 1 | nfet of the en inverter; with en high it holds en_b at vss, on in triode |
 | xmdb | 1 | current source of the trim-reference boost; once MDBS has ended the boost it carries no current and sits in triode with dac_boost at vdd |
 | xmds | 1 | sensor that ends the trim-reference boost; once dac_ref has settled it holds boost_on near vss in triode against the 70 nA of MDP |
+| xmvd | 1 | detector of the V2 clamp; while V2 sits above its clamp level it holds clamp_drive near vss in triode against the 0.6 uA of MVI |
+| xmve | 1 | pull-down of clamp_drive for en low; off with en high |
 
 ## 4 Every device
 
@@ -52,93 +44,94 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 
 | device | type | tt | ss_cold | ff_hot | ss_lo | ff_lv | ss_hot | ff_cold | note |
 |---|---|---|---|---|---|---|---|---|---|
-| xm1b | nfet | 906 | 936 | 817 | 909 | 577 | 636 | 1206 |  |
-| xm1a | nfet | 906 | 937 | 816 | 910 | 577 | 636 | 1206 |  |
-| xmt | nfet | 263 | 262 | 244 | 232 | 295 | 232 | 287 |  |
-| xmrpc | nfet | 684 | 629 | 675 | 582 | 481 | 459 | 943 |  |
-| xmrp | nfet | 185 | 324 | **7 LOW** | 287 | 68 | **22 LOW** | 319 |  |
-| xmrps | nfet | 203 | 168 | 250 | 189 | 208 | 258 | 158 |  |
-| xmtl | pfet | 103 | **34 LOW** | 210 | **40 LOW** | 143 | 97 | 73 |  |
-| xmcl | pfet | 582 | 561 | 541 | 521 | 378 | 346 | 869 |  |
-| xmncl | nfet | 251 | 384 | 71 | 330 | 133 | 85 | 372 |  |
-| xmnl | nfet | 118 | 107 | 157 | 159 | 126 | 189 | 85 |  |
-| xmtr | pfet | 103 | **34 LOW** | 210 | **40 LOW** | 143 | 96 | 73 |  |
-| xmcr | pfet | 563 | 499 | 578 | 437 | 382 | 320 | 842 |  |
-| xmncr | nfet | 270 | 447 | **34 LOW** | 413 | 130 | 111 | 400 |  |
-| xmnr | nfet | 118 | 107 | 154 | 160 | 126 | 190 | 85 |  |
-| xmgc1 | nfet | 684 | 630 | 675 | 583 | 481 | 459 | 943 |  |
-| xmg1 | nfet | 185 | 324 | **7 LOW** | 287 | 68 | **22 LOW** | 319 |  |
-| xmgc2 | nfet | 681 | 632 | 674 | 598 | 483 | 467 | 940 |  |
-| xmg2 | nfet | 185 | 324 | **7 LOW** | 287 | 68 | **22 LOW** | 319 |  |
-| xmgs | nfet | 203 | 168 | 250 | 189 | 208 | 258 | 158 |  |
+| xm1b | nfet | 873 | 910 | 779 | 892 | 540 | 604 | 1181 |  |
+| xm1a | nfet | 873 | 910 | 778 | 892 | 540 | 604 | 1181 |  |
+| xmt | nfet | 262 | 261 | 244 | 231 | 295 | 231 | 287 |  |
+| xmrpc | nfet | 746 | 851 | 534 | 765 | 426 | 342 | 1160 |  |
+| xmrp | nfet | 91 | 79 | 106 | 89 | 86 | 104 | 79 |  |
+| xmrps | nfet | 202 | 166 | 254 | 187 | 208 | 261 | 156 |  |
+| xmtl | pfet | 137 | 62 | 247 | 53 | 179 | 124 | 98 |  |
+| xmcl | pfet | 569 | 551 | 521 | 499 | 358 | 318 | 858 |  |
+| xmncl | nfet | 280 | 411 | 104 | 377 | 164 | 131 | 403 |  |
+| xmnl | nfet | 134 | 112 | 184 | 141 | 145 | 193 | 88 |  |
+| xmtr | pfet | 137 | 62 | 247 | 53 | 179 | 123 | 98 |  |
+| xmcr | pfet | 550 | 487 | 564 | 431 | 365 | 307 | 832 |  |
+| xmncr | nfet | 299 | 475 | 62 | 445 | 157 | 141 | 428 |  |
+| xmnr | nfet | 135 | 112 | 182 | 142 | 145 | 193 | 88 |  |
+| xmgc1 | nfet | 746 | 851 | 534 | 765 | 426 | 342 | 1161 |  |
+| xmg1 | nfet | 91 | 79 | 106 | 89 | 86 | 104 | 79 |  |
+| xmgc2 | nfet | 776 | 880 | 572 | 798 | 464 | 382 | 1182 |  |
+| xmg2 | nfet | 91 | 79 | 106 | 89 | 87 | 105 | 79 |  |
+| xmgs | nfet | 202 | 166 | 255 | 187 | 208 | 260 | 156 |  |
 | xmp2i | pfet | 247 | 147 | 383 | 151 | 285 | 248 | 196 |  |
-| xmp2c | pfet | 597 | 561 | 566 | 508 | 390 | 355 | 875 |  |
+| xmp2c | pfet | 597 | 561 | 566 | 508 | 390 | 355 | 876 |  |
 | xms2c | nfet | 242 | 392 | 53 | 358 | 130 | 85 | 372 |  |
 | xms2 | nfet | 75 | 66 | 90 | 77 | 63 | 100 | 56 |  |
 | xmp2o | pfet | 266 | 135 | 452 | 142 | 329 | 282 | 204 |  |
-| xmfp | nfet | 955 | 987 | 872 | 972 | 637 | 703 | 1250 |  |
+| xmfp | nfet | 956 | 987 | 872 | 972 | 637 | 703 | 1250 |  |
 | xmfn | nfet | 1366 | 1251 | 1479 | 1260 | 1110 | 1153 | 1575 |  |
 | xmft | nfet | 193 | 202 | 161 | 170 | 216 | 147 | 229 |  |
 | xmp2d | pfet | 1027 | 1152 | 880 | 1158 | 873 | 908 | 1128 |  |
 | xm2 | nfet | 463 | 201 | 757 | 161 | 427 | 333 | 602 |  |
 | xmqp | pfet | 934 | 1069 | 782 | 1076 | 769 | 808 | 1042 |  |
 | xmqn | nfet | 568 | 340 | 786 | 299 | 501 | 429 | 710 |  |
-| xmop | pfet | 788 | 639 | 929 | 627 | 592 | 581 | 992 |  |
+| xmop | pfet | 788 | 639 | 930 | 627 | 592 | 581 | 992 |  |
 | xmon | nfet | 803 | 836 | 756 | 827 | 778 | 768 | 831 |  |
-| xmb1 | nfet | 574 | 644 | 502 | 652 | 492 | 529 | 615 |  |
+| xmb1 | nfet | 574 | 644 | 501 | 652 | 492 | 529 | 615 |  |
 | xmb3 | pfet | 1031 | 1144 | 905 | 1151 | 892 | 919 | 1127 |  |
-| xmb2 | nfet | 424 | 234 | 595 | 187 | 324 | 261 | 589 |  |
+| xmb2 | nfet | 424 | 234 | 596 | 187 | 324 | 261 | 589 |  |
 | xmb5 | pfet | 1057 | 1151 | 952 | 1160 | 920 | 937 | 1145 |  |
 | xmb4 | nfet | 89 | 31 | 78 | -37 | -52 | -94 | 330 | exception |
 | xmb6 | pfet | 484 | 429 | 471 | 338 | 287 | 128 | 804 |  |
 | xmb7 | nfet | 630 | 689 | 573 | 705 | 546 | 609 | 653 |  |
-| xmb8 | pfet | 229 | 8 | 430 | -34 | 160 | 60 | 397 | exception |
-| xmb9 | nfet | 661 | 737 | 580 | 743 | 567 | 608 | 707 |  |
-| xmb10 | nfet | 536 | 605 | 462 | 610 | 452 | 487 | 580 |  |
+| xmb8 | pfet | 444 | 373 | 452 | 286 | 256 | 86 | 765 |  |
+| xmb9 | nfet | 649 | 705 | 597 | 719 | 574 | 631 | 668 |  |
+| xmb10 | nfet | 1331 | 1260 | 1357 | 1216 | 1091 | 1011 | 1622 |  |
+| xmb13 | nfet | 210 | 174 | 262 | 194 | 215 | 266 | 165 |  |
 | xmb11 | pfet | 546 | 472 | 558 | 389 | 359 | 209 | 851 |  |
 | xmb12 | nfet | 620 | 683 | 561 | 697 | 536 | 597 | 644 |  |
-| xmdr | pfet | 266 | 168 | 400 | 174 | 300 | 272 | 210 |  |
-| xmdrc | pfet | 812 | 727 | 845 | 684 | 651 | 620 | 1053 |  |
-| xdac.xmr0 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr1 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr2 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr3 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr4 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr5 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr6 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr7 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr8 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr9 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr10 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr11 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr12 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr13 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr14 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
-| xdac.xmr15 | nfet | 417 | 496 | 334 | 505 | 317 | 353 | 472 |  |
+| xmdr | pfet | 265 | 167 | 400 | 174 | 300 | 272 | 210 |  |
+| xmdrc | pfet | 812 | 727 | 845 | 684 | 651 | 620 | 1052 |  |
+| xdac.xmr0 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr1 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr2 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr3 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr4 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr5 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr6 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr7 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr8 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr9 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr10 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr11 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr12 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr13 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr14 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
+| xdac.xmr15 | nfet | 417 | 496 | 334 | 505 | 317 | 354 | 472 |  |
 | xdac.xmip0a | pfet | -762 | -540 | -930 | -540 | -758 | -754 | -737 | exception |
 | xdac.xmin0a | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
 | xdac.xmip0b | pfet | 1755 | 1586 | 1909 | 1586 | 1555 | 1564 | 1944 | exception |
 | xdac.xmin0b | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
-| xdac.xmsl0 | nfet | 242 | 492 | -32 | 465 | 33 | 177 | 341 | exception |
-| xdac.xmsr0 | nfet | 242 | 492 | -33 | 465 | 33 | 177 | 341 | exception |
-| xdac.xmc0 | nfet | 530 | 395 | 581 | 335 | 394 | 190 | 832 |  |
-| xdac.xmu0_0 | nfet | 475 | 354 | 641 | 402 | 541 | 607 | 376 |  |
+| xdac.xmsl0 | nfet | 210 | 465 | -47 | 447 | 2 | 146 | 316 | exception |
+| xdac.xmsr0 | nfet | 210 | 466 | -49 | 448 | 2 | 146 | 316 | exception |
+| xdac.xmc0 | nfet | 529 | 395 | 558 | 335 | 388 | 189 | 832 |  |
+| xdac.xmu0_0 | nfet | 476 | 354 | 642 | 402 | 541 | 607 | 376 |  |
 | xdac.xmip1a | pfet | -762 | -540 | -930 | -540 | -758 | -754 | -737 | exception |
 | xdac.xmin1a | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
 | xdac.xmip1b | pfet | 1755 | 1586 | 1909 | 1586 | 1555 | 1564 | 1944 | exception |
 | xdac.xmin1b | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
-| xdac.xmsl1 | nfet | 264 | 510 | -14 | 484 | 58 | 202 | 359 | exception |
-| xdac.xmsr1 | nfet | 263 | 510 | -16 | 484 | 57 | 201 | 359 | exception |
-| xdac.xmc1 | nfet | 514 | 378 | 576 | 318 | 382 | 177 | 821 |  |
-| xdac.xmu1_0 | nfet | 471 | 357 | 628 | 404 | 528 | 600 | 368 |  |
-| xdac.xmu1_1 | nfet | 471 | 357 | 628 | 404 | 528 | 600 | 368 |  |
+| xdac.xmsl1 | nfet | 232 | 484 | -35 | 467 | 26 | 172 | 335 | exception |
+| xdac.xmsr1 | nfet | 232 | 484 | -38 | 467 | 25 | 170 | 334 | exception |
+| xdac.xmc1 | nfet | 512 | 378 | 559 | 318 | 377 | 175 | 820 |  |
+| xdac.xmu1_0 | nfet | 471 | 357 | 628 | 404 | 528 | 601 | 367 |  |
+| xdac.xmu1_1 | nfet | 471 | 357 | 628 | 404 | 528 | 601 | 367 |  |
 | xdac.xmip2a | pfet | -762 | -540 | -930 | -540 | -758 | -754 | -737 | exception |
 | xdac.xmin2a | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
 | xdac.xmip2b | pfet | 1755 | 1586 | 1909 | 1586 | 1555 | 1564 | 1944 | exception |
 | xdac.xmin2b | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
-| xdac.xmsl2 | nfet | 287 | 530 | 8 | 505 | 84 | 228 | 378 | exception |
-| xdac.xmsr2 | nfet | 286 | 530 | 5 | 505 | 82 | 226 | 378 | exception |
-| xdac.xmc2 | nfet | 492 | 354 | 562 | 292 | 363 | 151 | 804 |  |
+| xdac.xmsl2 | nfet | 256 | 504 | -19 | 488 | 51 | 198 | 354 | exception |
+| xdac.xmsr2 | nfet | 255 | 504 | -23 | 488 | 50 | 196 | 354 | exception |
+| xdac.xmc2 | nfet | 490 | 353 | 550 | 292 | 359 | 149 | 803 |  |
 | xdac.xmu2_0 | nfet | 470 | 361 | 620 | 409 | 520 | 600 | 366 |  |
 | xdac.xmu2_1 | nfet | 470 | 361 | 620 | 409 | 520 | 600 | 366 |  |
 | xdac.xmu2_2 | nfet | 470 | 361 | 620 | 409 | 520 | 600 | 366 |  |
@@ -147,24 +140,24 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 | xdac.xmin3a | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
 | xdac.xmip3b | pfet | 1755 | 1586 | 1909 | 1586 | 1555 | 1564 | 1944 | exception |
 | xdac.xmin3b | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
-| xdac.xmsl3 | nfet | 311 | 552 | 34 | 528 | 111 | 256 | 399 | exception |
-| xdac.xmsr3 | nfet | 309 | 551 | 29 | 527 | 108 | 252 | 398 | exception |
-| xdac.xmc3 | nfet | 470 | 331 | 540 | 269 | 340 | 124 | 787 |  |
-| xdac.xmu3_0 | nfet | 469 | 363 | 617 | 411 | 517 | 600 | 364 |  |
-| xdac.xmu3_1 | nfet | 469 | 363 | 617 | 411 | 517 | 600 | 364 |  |
-| xdac.xmu3_2 | nfet | 469 | 363 | 617 | 411 | 517 | 600 | 364 |  |
-| xdac.xmu3_3 | nfet | 469 | 363 | 617 | 411 | 517 | 600 | 364 |  |
-| xdac.xmu3_4 | nfet | 469 | 363 | 617 | 411 | 517 | 600 | 364 |  |
-| xdac.xmu3_5 | nfet | 469 | 363 | 617 | 411 | 517 | 600 | 364 |  |
-| xdac.xmu3_6 | nfet | 469 | 363 | 617 | 411 | 517 | 600 | 364 |  |
-| xdac.xmu3_7 | nfet | 469 | 363 | 617 | 411 | 517 | 600 | 364 |  |
+| xdac.xmsl3 | nfet | 280 | 527 | 4 | 511 | 79 | 226 | 375 | exception |
+| xdac.xmsr3 | nfet | 278 | 526 | -2 | 510 | 76 | 222 | 375 | exception |
+| xdac.xmc3 | nfet | 468 | 330 | 532 | 268 | 336 | 122 | 785 |  |
+| xdac.xmu3_0 | nfet | 468 | 363 | 617 | 411 | 517 | 600 | 363 |  |
+| xdac.xmu3_1 | nfet | 468 | 363 | 617 | 411 | 517 | 600 | 363 |  |
+| xdac.xmu3_2 | nfet | 468 | 363 | 617 | 411 | 517 | 600 | 363 |  |
+| xdac.xmu3_3 | nfet | 468 | 363 | 617 | 411 | 517 | 600 | 363 |  |
+| xdac.xmu3_4 | nfet | 468 | 363 | 617 | 411 | 517 | 600 | 363 |  |
+| xdac.xmu3_5 | nfet | 468 | 363 | 617 | 411 | 517 | 600 | 363 |  |
+| xdac.xmu3_6 | nfet | 468 | 363 | 617 | 411 | 517 | 600 | 363 |  |
+| xdac.xmu3_7 | nfet | 468 | 363 | 617 | 411 | 517 | 600 | 363 |  |
 | xdac.xmip4a | pfet | -762 | -540 | -930 | -540 | -758 | -754 | -737 | exception |
 | xdac.xmin4a | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
 | xdac.xmip4b | pfet | 1755 | 1586 | 1909 | 1586 | 1555 | 1564 | 1944 | exception |
 | xdac.xmin4b | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
-| xdac.xmsl4 | nfet | 338 | 576 | 63 | 552 | 140 | 286 | 422 | exception |
-| xdac.xmsr4 | nfet | 333 | 574 | 54 | 550 | 135 | 279 | 420 | exception |
-| xdac.xmc4 | nfet | 444 | 307 | 511 | 244 | 312 | 94 | 765 |  |
+| xdac.xmsl4 | nfet | 307 | 550 | 31 | 536 | 108 | 256 | 398 | exception |
+| xdac.xmsr4 | nfet | 302 | 548 | 21 | 533 | 102 | 248 | 396 | exception |
+| xdac.xmc4 | nfet | 442 | 306 | 505 | 243 | 308 | 92 | 763 |  |
 | xdac.xmu4_0 | nfet | 468 | 363 | 616 | 411 | 516 | 600 | 363 |  |
 | xdac.xmu4_1 | nfet | 468 | 363 | 616 | 411 | 516 | 600 | 363 |  |
 | xdac.xmu4_2 | nfet | 468 | 363 | 616 | 411 | 516 | 600 | 363 |  |
@@ -185,9 +178,9 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 | xdac.xmin5a | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
 | xdac.xmip5b | pfet | 1755 | 1586 | 1909 | 1586 | 1555 | 1564 | 1944 | exception |
 | xdac.xmin5b | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
-| xdac.xmsl5 | nfet | 366 | 601 | 95 | 579 | 172 | 319 | 446 | exception |
-| xdac.xmsr5 | nfet | 358 | 597 | 80 | 573 | 163 | 305 | 443 | exception |
-| xdac.xmc5 | nfet | 416 | 282 | 480 | 218 | 281 | 62 | 740 |  |
+| xdac.xmsl5 | nfet | 335 | 576 | 62 | 562 | 139 | 289 | 423 | exception |
+| xdac.xmsr5 | nfet | 327 | 572 | 46 | 557 | 129 | 275 | 420 | exception |
+| xdac.xmc5 | nfet | 414 | 280 | 475 | 217 | 277 | 60 | 739 |  |
 | xdac.xmu5_0 | nfet | 468 | 363 | 616 | 411 | 516 | 600 | 362 |  |
 | xdac.xmu5_1 | nfet | 468 | 363 | 616 | 411 | 516 | 600 | 362 |  |
 | xdac.xmu5_2 | nfet | 468 | 363 | 616 | 411 | 516 | 600 | 362 |  |
@@ -224,9 +217,9 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 | xdac.xmin6a | nfet | -406 | -300 | -511 | -300 | -413 | -431 | -365 | exception |
 | xdac.xmip6b | pfet | -762 | -540 | -930 | -540 | -758 | -754 | -737 | exception |
 | xdac.xmin6b | nfet | 1757 | 1586 | 1925 | 1586 | 1565 | 1566 | 1946 | exception |
-| xdac.xmsl6 | nfet | 383 | 620 | 106 | 596 | 190 | 330 | 467 | exception |
-| xdac.xmsr6 | nfet | 398 | 629 | 130 | 608 | 206 | 356 | 474 | exception |
-| xdac.xmc6 | nfet | 385 | 254 | 445 | 189 | 248 | 27 | 713 | exception |
+| xdac.xmsl6 | nfet | 352 | 595 | 71 | 579 | 156 | 300 | 444 | exception |
+| xdac.xmsr6 | nfet | 367 | 604 | 97 | 591 | 173 | 326 | 451 | exception |
+| xdac.xmc6 | nfet | 383 | 253 | 440 | 188 | 244 | 25 | 712 | exception |
 | xdac.xmu6_0 | nfet | 468 | 363 | 615 | 411 | 515 | 598 | 362 |  |
 | xdac.xmu6_1 | nfet | 468 | 363 | 615 | 411 | 515 | 598 | 362 |  |
 | xdac.xmu6_2 | nfet | 468 | 363 | 615 | 411 | 515 | 598 | 362 |  |
@@ -291,13 +284,22 @@ Vds less Vdsat in mV of every device at each corner is listed below.
 | xdac.xmu6_61 | nfet | 468 | 363 | 615 | 411 | 515 | 598 | 362 |  |
 | xdac.xmu6_62 | nfet | 468 | 363 | 615 | 411 | 515 | 598 | 362 |  |
 | xdac.xmu6_63 | nfet | 468 | 363 | 615 | 411 | 515 | 598 | 362 |  |
-| xmbf | pfet | 1091 | 1191 | 977 | 1199 | 960 | 988 | 1176 |  |
-| xmbfn | nfet | 191 | **43 LOW** | 312 | **-17 LOW** | 74 | **-8 LOW** | 393 |  |
+| xmbf | pfet | 1091 | 1190 | 977 | 1200 | 961 | 989 | 1176 |  |
+| xmbfn | nfet | 296 | 117 | 458 | 63 | 197 | 125 | 469 |  |
+| xmb15 | pfet | 1008 | 1132 | 868 | 1139 | 854 | 882 | 1116 |  |
+| xmb14 | nfet | 493 | 269 | 705 | 232 | 414 | 354 | 635 |  |
+| xmb16 | pfet | 1091 | 891 | 1280 | 867 | 960 | 909 | 1269 |  |
+| xmb17 | nfet | 515 | 584 | 441 | 591 | 433 | 467 | 558 |  |
 | xmeip | pfet | 1758 | 1587 | 1927 | 1587 | 1567 | 1567 | 1947 |  |
 | xmein | nfet | -695 | -503 | -916 | -503 | -737 | -713 | -648 | exception |
 | xmep | pfet | 1014 | 1127 | 890 | 1147 | 854 | 904 | 1108 |  |
-| xmen | nfet | 655 | 690 | 631 | 709 | 596 | 643 | 671 |  |
+| xmen | nfet | 655 | 690 | 630 | 709 | 596 | 643 | 671 |  |
+| xmev | nfet | 689 | 750 | 618 | 774 | 602 | 674 | 705 |  |
 | xmdb | pfet | -220 | -168 | -285 | -190 | -245 | -259 | -185 | exception |
 | xmdbs | nfet | 1297 | 1058 | 1536 | 1048 | 1195 | 1157 | 1441 |  |
-| xmdp | pfet | 1515 | 1323 | 1653 | 1310 | 1330 | 1337 | 1721 |  |
-| xmds | nfet | -29 | -8 | -44 | -14 | -41 | -45 | -14 | exception |
+| xmdp | pfet | 1515 | 1324 | 1653 | 1310 | 1330 | 1337 | 1722 |  |
+| xmds | nfet | -29 | -8 | -44 | -15 | -41 | -46 | -14 | exception |
+| xmvi | pfet | 1515 | 1368 | 1636 | 1349 | 1315 | 1304 | 1731 |  |
+| xmvd | nfet | -77 | -40 | -124 | -50 | -103 | -112 | -49 | exception |
+| xmvf | nfet | 1060 | 864 | 1244 | 845 | 918 | 871 | 1244 |  |
+| xmve | nfet | -28 | -14 | -39 | -16 | -39 | -40 | -17 | exception |
