@@ -90,8 +90,21 @@ build/layout/ota.gds: layout/ota.tcl
 # ---- plots and model records ----------------------------------------
 # Both simulate what they show: the plots run the model, step and system
 # benches, and the records fit the model afresh at each corner.
-plots: all doc/ota_layout.png doc/ota_schematic.png
-	$(PYTHON) plots/plots.py --out build/plots --doc doc
+plots: all doc/ota_layout.png doc/ota_schematic.png build/before/recovery.ok
+	$(PYTHON) plots/plots.py --out build/plots --doc doc \
+	  --before build/before/build/recovery/spec/system/ss_cold --before-name "revision B, $(BEFORE_REV)"
+
+# The recovery plot sets the power-up at ss_cold beside the same run of
+# revision B, which is checked out at its commit, built and simulated there.
+BEFORE_REV ?= 097a0b7
+
+build/before/recovery.ok:
+	rm -rf build/before && git worktree prune
+	git worktree add --detach build/before $(BEFORE_REV)
+	$(MAKE) -C build/before all
+	cd build/before && $(SIGNOFF) sim signoff/twiller.toml system --corner ss_cold -j 1 \
+	  --out build/recovery > build/recovery.log 2>&1 || { tail -20 build/recovery.log; exit 1; }
+	touch $@
 
 doc/ota_layout.png: build/layout/ota.gds layout/plot.py
 	$(KLAYOUT_PY) layout/plot.py build/layout/ota.gds $@

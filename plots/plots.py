@@ -36,7 +36,7 @@ def simulate(bench, corner, out):
 
 def simulate_all(out, jobs):
     runs = [("model", corner) for corner in CORNERS] + [("step", corner) for corner in CORNERS]
-    runs.append(("system", "tt"))
+    runs += [("system", "tt"), ("system", "ss_cold")]
     with ThreadPoolExecutor(jobs) as pool:
         folders = list(pool.map(lambda run: simulate(*run, out), runs))
     return dict(zip(runs, folders))
@@ -136,6 +136,31 @@ def calibration_plot(folders, path):
     save(figure, path)
 
 
+def recovery_plot(folders, before, before_name, path):
+    """out - ref at ss_cold after en rises, with the loop closed in every
+    window but the open phases, where out leaves the scale."""
+    figure, (whole, start) = plt.subplots(2, 1, figsize=(7, 6))
+    runs = ((before, before_name, "tab:grey"),
+            (folders[("system", "ss_cold")], "revision C", "tab:green"))
+    for run, label, colour in runs:
+        time, vectors = spicedata.read(run / "whole_circuit.txt")
+        time = (time - EN_RISES) * 1e6
+        error = (vectors["v(out)"] - vectors["v(ref)"]) * 1e3
+        whole.plot(time, error, color=colour, linewidth=0.7, label=label)
+        near = time <= 20
+        start.plot(time[near], error[near], color=colour, linewidth=0.8, label=label)
+    whole.set_ylim(-100, 100)
+    whole.set_ylabel("out - ref (mV)")
+    whole.set_title("Power-up calibration at ss_cold, whole circuit, extracted ota")
+    whole.legend(fontsize=8)
+    start.set_ylim(-100, 100)
+    start.set_xlim(0, 20)
+    start.set_ylabel("out - ref (mV)")
+    start.set_xlabel("time after en rises (us)")
+    start.set_title("The first 20 us: out returns from the rail in unity gain")
+    save(figure, path)
+
+
 def residual_plot(out, path):
     figure, axis = plt.subplots(figsize=(7, 4))
     spread = records.residual_spread(out / "model_tt" / "spec" / "model" / "tt" / "parameters.toml",
@@ -161,6 +186,9 @@ def main():
     parser.add_argument("--out", default="build/plots")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--before", required=True,
+                        help="folder of a system run at ss_cold of the revision to compare with")
+    parser.add_argument("--before-name", required=True)
     arguments = parser.parse_args()
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
@@ -172,6 +200,7 @@ def main():
     noise_plot(folders, doc / "noise.png")
     step_plot(folders, doc / "step.png")
     calibration_plot(folders, doc / "calibration.png")
+    recovery_plot(folders, ROOT / arguments.before, arguments.before_name, doc / "recovery.png")
     residual_plot(out, doc / "residual.png")
     return 0
 

@@ -146,7 +146,7 @@ def summary(values_v):
 
 def tree():
     def git(*words):
-        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.rstrip("\n")
 
     changed = [line[3:] for line in git("status", "--porcelain").splitlines()
                if not line[3:].startswith(("doc/records/", "twiller/corners/"))]
