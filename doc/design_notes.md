@@ -278,3 +278,7 @@ With the bias lines of revision C drawn, the disabled bench on the extraction (s
 ### 9.11 CBC beside Co2 in the layout
 
 CBC was first placed between Co2 and CBG in the row of capacitors. LVS then found damp joined to vss and RD missing, while DRC passed. With CBC at the end of the row the layout matches the sheet. The cause was not traced. The case is of the kind of design note 6.5, where tracks and drops of two nets merged without a DRC error, and LVS is the check that finds it.
+
+### 9.12 Slow rise from 0 V with the V2 clamp
+
+The clamp of design note 9.1 also holds V2 when out must rise from vss. A scratch copy of the system bench with V2 and pgate saved (extracted ota, ss_cold, the circuit of commit 5921123) shows the power-up: when en rises, V2 leaves vss while pgate is still near vdd (pending item pgate_startup_overshoot), so MON pulls out from the 0.5 V at which leakage held it with en low to vss within 2 us. The loop then drives V2 down, and the clamp stops it at 0.667 V, 55 mV below its settled 0.72 V, so CB can no longer pull pgate down and pgate falls only through RB, from 1.27 V at 3 us to 0.47 V at 10 us after en. MON keeps near its quiescent current and MOP gains only its bias level, so out rises slowly: 0.07 V at 7 us, 0.46 V at 9 us and 0.88 V at 10.5 us. The integrators wind up meanwhile, and out overshoots to 1.146 V at 11.5 us (246 mV above ref) and settles within 1% by 11.9 us with no ring. Revision B's extraction in the same bench reached 0.98 V by 9 us, overshot by 139 mV and rang with 60 mV peak to peak until about 15 us (doc/recovery.png, `make plots`). The start-up row holds on revision C, but the pull-up at power-up is now set by RB's time constant and the quiescent drive of MOP, which a tenfold load would slow tenfold; the 1 nF mode must give the output stage its slew before the loop first opens without undoing the clamp's hold at the upper rail.
