@@ -181,18 +181,18 @@ The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, the rev
    * - R5-3
      - Whenever out returned from a rail, the output stage turned off one half at a time and out rang at 2.5 to 3.5 MHz for microseconds. At ss_cold on the extraction the ring was still 44.8 mV peak to peak in the microsecond before the next opening of the loop (system bench, commit fd3228b).
      - erodes the calibration margin at ss_cold
-     - Revision C clamps V2: MVD, a 1/18 copy of MON, compares V2 with MON's quiescent level against 0.6 uA from pbias, and once V2 falls 55 to 135 mV below it, MVF pulls V2 up, so MON keeps conducting and CB never kicks pgate past MOP's threshold (design note 9.1). The clamp adds 8.8 fF to V2 and is off at the quiescent point. A clamp on pgate was not needed, since no recovery rang once V2 was held. The ring before an opening is 0.015 mV at ss_cold on the extraction (commit af56aac).
+     - Revision C clamps V2: MVD, a 1/18 copy of MON, compares V2 with MON's quiescent level against 0.6 uA from pbias, and once V2 falls 55 to 135 mV below it, MVF pulls V2 up, so MON keeps conducting and CB never kicks pgate past MOP's threshold (design note 9.1). The clamp adds 8.8 fF to V2 and is off at the quiescent point. A clamp on pgate was not needed, since no recovery rang once V2 was held. The ring before an opening is at most 0.014 mV in system, 0.023 mV in cal_pos and 0.155 mV in cal_neg at tt, ss_cold and ff_hot on the extraction (signoff run, commit 75aee97), and at most 0.061 mV in system at the four crossings (make crossings, commit ee10263). The clamp slows the rise from 0 V at power-up (design note 9.12).
      - rows recovery_pp, recovery_pp_pos and recovery_pp_neg (1 mV) at every corner; make crossings
    * - R5-4
      - The trim carries of 0.76 to 0.87 LSB came from the simulator's 10 GOhm shunts on every node, four of which sat on each DAC sum node.
      - a simulator setting distorted reported figures
-     - Both configurations shunt with 1 TOhm again. The extracted ota at ss_cold reaches its operating point through the decks' 200 us transient fallback. The trim bench on the extraction gives carries of 0.94 to 0.99 LSB at the three corners, and the disabled supply current at tt falls from 0.11 uA to 0.004 uA (commit fd3228b).
+     - Both configurations shunt with 1 TOhm again. The extracted ota at ss_cold reaches its operating point through the decks' 200 us transient fallback. The trim bench on the extraction gives carries of 0.94 to 0.99 LSB at the three corners, and the disabled supply current at tt falls from 0.11 uA to 0.004 uA (commit fd3228b). Over 30 mismatch samples the carries' mean less 3 sigma is 0.65 LSB or more at tt, ss_cold and ff_hot (make mismatch, commit 50a7efd).
      - trim rows trim_carry_min and trim_carry_max; disabled bench; make mismatch
    * - R5-5
      - MBFN took its gate from ibias and sat in triode at the slow corners, and buffer_cascode did not follow vc, so MG1, MG2 and MRP kept 7 mV of saturation margin at ff_hot.
      - bias points that do not track the corners
      - MBFN is a 16/8 device on its own line nbias_low, set by the diode MB17 through the PMOS mirror MB15 and MB16 from MB14, one finger of the vc sink unit. buffer_cascode stands on vc_replica, made by MB13 (one sink finger) and MB10 (half a buffer finger), plus the dense diode MB9, and CBC (0.5 pF) holds it. MCL and MCR are 32 um wide and MNCL and MNCR 0.5 um long for the folding sources and MNCR. Every device that must saturate keeps at least 50 mV at the seven corners on the sheet, with MB4 listed in triode (design notes 9.5 to 9.8).
-     - make headroom (doc/records/headroom.md)
+     - make headroom (doc/records/headroom.md, commit e87cf27)
    * - R5-6
      - The input noise at 100 kHz is 130 nV/rtHz at ss_cold, above the design's own 120 nV/rtHz target, with the buffers, the replica sink, the mirror and the folding sources ahead of the pair.
      - misses a design target
@@ -226,7 +226,7 @@ The first review found the cases DR-1 to DR-12, the second R2-1 to R2-5, the rev
    * - R6-5
      - In the 1 nF mode the open-phase gain falls to about 52 at ss_cold, which triples every error of a decision, and bit 6 opens the loop while out still rises from 0 V.
      - risk to the 1 nF calibration rows
-     - Planned: a settle length per mode, the recovery rows in the mode and the residual budget shown at every corner. Not built in this revision.
+     - Planned: a settle length per mode, the recovery rows in the mode and the residual budget shown at every corner. Not built in this revision. Revision C's V2 clamp holds V2 while out rises from 0 V, so the pull-up at power-up is set by RB and MOP's quiescent drive (design note 9.12), which the mode's settle length must allow for.
      - planned: startup with 1 nF from 0 V at ss_cold; cal_neg_1nf; the model's 1000-sample residual in the mode
    * - R6-6
      - On the sheet at ss_lo, Cc1n of 2 Cc with Co2 three times larger kept 6.8 to 9.9 dB of gain margin with 0.7 to 1.4 nF, and with Co2 five times larger 0.2 dB at 1.4 nF.
